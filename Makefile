@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 
-.PHONY: all setup build capacitors test signoff demo tap-delay clean
+.PHONY: all setup build capacitors test signoff demo clean
 
 all: build
 
@@ -38,10 +38,6 @@ demo: setup build
 	signoff sim $(CONFIG) run --corner tt --at fast=1
 	signoff sim $(CONFIG) alias --corner tt
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
-
-# tracking delay of every tap at the alias frequency, at each corner
-tap-delay: build
-	signoff sim $(CONFIG) tap_delay --corner tt,slow,fast
 
 clean:
 	rm -rf build

@@ -12,26 +12,24 @@
 Xbias ibias fast en ibias1 ibias2 ibias3 vcmo vcmx vdd vss bias
 
 * phases from the sequencer
-Xdriver vdd vss clk p0 p1 p2 p3 p4 p5 p6
-+ p7 p8 p9 p10 p11 p12 p13 p14 p15 p16
-+ p17 p18 p19 p20 p21 p22 p23 p24 p25 p26
-+ p27 p28 p29 p30 p31 p32 p33 p34 p35 p36
-+ p37 p38 p39 p40 p41 p42 p43 p44 p45 p46
-+ p47 p48 p49 p50 p51 p52 p53 p54 p55 p56
-+ p57 p58 p59 bottom1a top1a dump1a bottom2a top2a dump2a bottom2b
-+ top2b dump2b bottom3a top3a dump3a bottom3b top3b dump3b bottom4a top4a
-+ dump4a bottom4b top4b dump4b bottom5a top5a dump5a bottom5b top5b dump5b
-+ bottom5c top5c dump5c bottom6a top6a dump6a bottom6b top6b dump6b bottom6c
-+ top6c dump6c ybottoma ytopa ydumpa ybottomb ytopb ydumpb abottom atop
-+ adump cbottom ctop cdump shbottom shtrack shflip hold damp damplate
-+ clear reset1 reset2 cmfb1 cmfb2 phase_driver
+Xdriver vdd vss clk p0 p1 p2 p3 p4 p5
++ p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
++ p16 p17 p18 p19 p20 p21 p22 p23 p24 p25
++ p26 p27 p28 p29 p30 p31 p32 p33 p34 p35
++ p36 p37 p38 p39 p40 p41 p42 p43 p44 p45
++ p46 p47 p48 p49 p50 p51 p52 p53 p54 p55
++ p56 p57 p58 p59 bottom1a top1a bottom2a top2a bottom2b top2b
++ bottom3a top3a bottom3b top3b bottom4a top4a bottom4b top4b bottom5a top5a
++ bottom5b top5b bottom5c top5c bottom6a top6a bottom6b top6b bottom6c top6c
++ dump_single dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c ybottoma ytopa ydumpa ybottomb
++ ytopb ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack
++ shflip hold damp damplate clear reset1 reset2 cmfb1 cmfb2 phase_driver
 
 * input networks
-Xnetworkx inp inn sum1p sum1n vcmx
-+ bottom1a top1a dump1a bottom2a top2a dump2a bottom2b top2b dump2b bottom3a
-+ top3a dump3a bottom3b top3b dump3b bottom4a top4a dump4a bottom4b top4b
-+ dump4b bottom5a top5a dump5a bottom5b top5b dump5b bottom5c top5c dump5c
-+ bottom6a top6a dump6a bottom6b top6b dump6b bottom6c top6c dump6c vss network_x
+Xnetworkx inp inn sum1p sum1n vcmx bottom1a top1a bottom2a top2a
++ bottom2b top2b bottom3a top3a bottom3b top3b bottom4a top4a bottom4b top4b
++ bottom5a top5a bottom5b top5b bottom5c top5c bottom6a top6a bottom6b top6b
++ bottom6c top6c dump_single dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c vss network_x
 Xnetworky inp inn sum2p sum2n vcmx ybottoma ytopa ydumpa ybottomb ytopb ydumpb vss network_y
 
 * integrators

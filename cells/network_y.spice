@@ -1,14 +1,17 @@
 * Y tap network
 
+* z^0 tap, smallest switches
+* The path carries (1 - z^-3), so an error in this 3.6 fF capacitor vanishes at DC and in the alias band.
+.subckt tap_y0 inp inn sump sumn vcmx bottom top dump vss
+Xswitches inp inn sump sumn leftp leftn rightp rightn vcmx bottom top dump vss tap track_w=0.15u plate_w=0.15u
+Xcapp rightp leftp cap_y0
+Xcapn rightn leftn cap_y0
+.ends tap_y0
+
 .subckt network_y inp inn sump sumn vcmx
 + bottoma topa dumpa bottomb topb dumpb vss
 
-* z^0, two copies, smallest switches
-* The path carries (1 - z^-3), so an error in this 3.6 fF capacitor vanishes at DC and in the alias band.
-Xtapa inp inn sump sumn leftap leftan rightap rightan vcmx bottoma topa dumpa vss tap track_w=0.15u plate_w=0.15u
-Xcapap rightap leftap cap_y0
-Xcapan rightan leftan cap_y0
-Xtapb inp inn sump sumn leftbp leftbn rightbp rightbn vcmx bottomb topb dumpb vss tap track_w=0.15u plate_w=0.15u
-Xcapbp rightbp leftbp cap_y0
-Xcapbn rightbn leftbn cap_y0
+* two copies
+Xtapa inp inn sump sumn vcmx bottoma topa dumpa vss tap_y0
+Xtapb inp inn sump sumn vcmx bottomb topb dumpb vss tap_y0
 .ends network_y

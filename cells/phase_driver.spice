@@ -97,6 +97,17 @@ XMP1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u
 + as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends invert
 
+.subckt track_gate a g vdd vss
+
+* Open the track switches slowly
+* The weak pull-down lets the gate fall over 1 to 2 ns, so the channel charge of the track switch drains into
+* the input instead of pushing the floating tap plates below ground, where the plate switches would leak.
+XMN1 g a vss vss sg13_lv_nmos w=0.15u l=1u
++ as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMP1 g a vdd vdd sg13_lv_pmos w=2u l=0.13u
++ as=0.58p ad=0.58p ps=4.58u pd=4.58u
+.ends track_gate
+
 .subckt sample_gate clk window_n g vdd vss
 
 * NOR of the clock and the active-low window
@@ -140,65 +151,58 @@ XMP3 pullup window_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 + p27 p28 p29 p30 p31 p32 p33 p34 p35 p36
 + p37 p38 p39 p40 p41 p42 p43 p44 p45 p46
 + p47 p48 p49 p50 p51 p52 p53 p54 p55 p56
-+ p57 p58 p59 bottom1a top1a dump1a bottom2a top2a dump2a bottom2b
-+ top2b dump2b bottom3a top3a dump3a bottom3b top3b dump3b bottom4a top4a
-+ dump4a bottom4b top4b dump4b bottom5a top5a dump5a bottom5b top5b dump5b
-+ bottom5c top5c dump5c bottom6a top6a dump6a bottom6b top6b dump6b bottom6c
-+ top6c dump6c ybottoma ytopa ydumpa ybottomb ytopb ydumpb abottom atop
-+ adump cbottom ctop cdump shbottom shtrack shflip hold damp damplate
-+ clear reset1 reset2 cmfb1 cmfb2
++ p57 p58 p59 bottom1a top1a bottom2a top2a bottom2b top2b bottom3a
++ top3a bottom3b top3b bottom4a top4a bottom4b top4b bottom5a top5a bottom5b
++ top5b bottom5c top5c bottom6a top6a bottom6b top6b bottom6c top6c dump_single
++ dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c ybottoma ytopa ydumpa ybottomb ytopb
++ ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack shflip
++ hold damp damplate clear reset1 reset2 cmfb1 cmfb2
 
 * inverted clock for the samples taken at falling edges
 Xclockn clk clkn vdd vss invert
 
 * X taps sample at rising edges, inside the clock-low half
 * Every tap samples through an identical NOR gate, so the taps keep their spacing of one master period.
+* Copies that dump in the same frames share one dump gate, driven by the first copy's bit.
 Xbottom1a clk p0 bottom1a vdd vss sample_gate
-Xtop1a p1 top1a vdd vss invert
-Xdump1a clk p46 p2 dump1a vdd vss phase_end
+Xtop1a p1 top1a vdd vss track_gate
+Xdump_single clk p46 p2 dump_single vdd vss phase_end
 Xbottom2a clk p3 bottom2a vdd vss sample_gate
-Xtop2a p4 top2a vdd vss invert
-Xdump2a clk p46 p5 dump2a vdd vss phase_end
+Xtop2a p4 top2a vdd vss track_gate
+Xdump_pair_a clk p46 p5 dump_pair_a vdd vss phase_end
 Xbottom2b clk p6 bottom2b vdd vss sample_gate
-Xtop2b p7 top2b vdd vss invert
-Xdump2b clk p46 p8 dump2b vdd vss phase_end
+Xtop2b p7 top2b vdd vss track_gate
+Xdump_pair_b clk p46 p8 dump_pair_b vdd vss phase_end
 Xbottom3a clk p9 bottom3a vdd vss sample_gate
-Xtop3a p10 top3a vdd vss invert
-Xdump3a clk p46 p11 dump3a vdd vss phase_end
+Xtop3a p10 top3a vdd vss track_gate
 Xbottom3b clk p12 bottom3b vdd vss sample_gate
-Xtop3b p13 top3b vdd vss invert
-Xdump3b clk p46 p14 dump3b vdd vss phase_end
+Xtop3b p13 top3b vdd vss track_gate
 Xbottom4a clk p15 bottom4a vdd vss sample_gate
-Xtop4a p16 top4a vdd vss invert
-Xdump4a clk p46 p17 dump4a vdd vss phase_end
+Xtop4a p16 top4a vdd vss track_gate
 Xbottom4b clk p18 bottom4b vdd vss sample_gate
-Xtop4b p19 top4b vdd vss invert
-Xdump4b clk p46 p20 dump4b vdd vss phase_end
+Xtop4b p19 top4b vdd vss track_gate
 Xbottom5a clk p21 bottom5a vdd vss sample_gate
-Xtop5a p22 top5a vdd vss invert
-Xdump5a clk p46 p23 dump5a vdd vss phase_end
+Xtop5a p22 top5a vdd vss track_gate
+Xdump_triple_a clk p46 p23 dump_triple_a vdd vss phase_end
 Xbottom5b clk p24 bottom5b vdd vss sample_gate
-Xtop5b p25 top5b vdd vss invert
-Xdump5b clk p46 p26 dump5b vdd vss phase_end
+Xtop5b p25 top5b vdd vss track_gate
+Xdump_triple_b clk p46 p26 dump_triple_b vdd vss phase_end
 Xbottom5c clk p27 bottom5c vdd vss sample_gate
-Xtop5c p28 top5c vdd vss invert
-Xdump5c clk p46 p29 dump5c vdd vss phase_end
+Xtop5c p28 top5c vdd vss track_gate
+Xdump_triple_c clk p46 p29 dump_triple_c vdd vss phase_end
 Xbottom6a clk p30 bottom6a vdd vss sample_gate
-Xtop6a p31 top6a vdd vss invert
-Xdump6a clk p46 p32 dump6a vdd vss phase_end
+Xtop6a p31 top6a vdd vss track_gate
 Xbottom6b clk p33 bottom6b vdd vss sample_gate
-Xtop6b p34 top6b vdd vss invert
-Xdump6b clk p46 p35 dump6b vdd vss phase_end
+Xtop6b p34 top6b vdd vss track_gate
 Xbottom6c clk p36 bottom6c vdd vss sample_gate
-Xtop6c p37 top6c vdd vss invert
-Xdump6c clk p46 p38 dump6c vdd vss phase_end
+Xtop6c p37 top6c vdd vss track_gate
 
 * Y taps
 Xybottoma clk p39 ybottoma vdd vss sample_gate
-Xytopa p40 ytopa vdd vss invert
+Xytopa p40 ytopa vdd vss track_gate
 Xydumpa clkn p49 p41 ydumpa vdd vss phase_end
 Xybottomb clk p42 ybottomb vdd vss sample_gate
-Xytopb p43 ytopb vdd vss invert
+Xytopb p43 ytopb vdd vss track_gate
 Xydumpb clkn p49 p44 ydumpb vdd vss phase_end
 
 * branch A samples OA1 just after the rising edge that ends phase A

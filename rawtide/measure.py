@@ -158,3 +158,36 @@ def alias_rejection_db(samples, alias_in, inband_in, alias_cycles=1, inband_cycl
     if inband_out <= 0 or residual > max_residual * inband_out:
         raise ValueError(f"the record is not two tones: residual {residual:.3g} against an in-band tone of {inband_out:.3g}")
     return 20 * math.log10((inband_out / inband_in) / max(alias_out / alias_in, 1e-12))
+
+
+def tap_charge_gain(sample_times, charges, frequency, amplitude, capacitance):
+    """Complex charge gain of one tap against a sine input: the fitted fundamental of the charges it delivered,
+    over capacitance times the input amplitude, with its phase as seen at the nominal sampling instants.
+    A tap that samples the input late by t has a gain of angle -2 pi frequency t."""
+    times = np.asarray(sample_times, dtype=float)
+    values = np.asarray(charges, dtype=float)
+    if len(times) != len(values) or len(values) < 8:
+        raise ValueError(f"need at least 8 charges with their times, got {len(values)} and {len(times)}")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(times))):
+        raise ValueError("the charges hold values that are not finite")
+    if not capacitance > 0 or not amplitude > 0:
+        raise ValueError(f"capacitance {capacitance} and amplitude {amplitude} must be positive")
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ValueError("the sampling instants do not cover the sine's phase")
+    (in_phase, quadrature, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    fitted = basis @ [in_phase, quadrature, 0.0]
+    residual = values - fitted - np.mean(values - fitted)
+    if np.std(residual) > 0.05 * np.hypot(in_phase, quadrature):
+        raise ValueError("the charges do not follow the input sine")
+    return complex(in_phase, quadrature) / (capacitance * amplitude)
+
+
+def gain_spread_pct(gains):
+    """Largest distance between two complex tap gains, in percent of their mean magnitude."""
+    values = np.asarray(list(gains), dtype=complex)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need two or more finite gains")
+    distance = np.abs(values[:, None] - values[None, :]).max()
+    return 100 * distance / np.mean(np.abs(values))

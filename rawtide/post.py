@@ -58,7 +58,43 @@ def offset_figures(folder, fast, vdd):
     return {"offset_mv": 1000 * measure.window_mean(samples, 17, 24)}
 
 
-BENCHES = {"run": run_figures, "alias": alias_figures, "offset": offset_figures}
+TAP_NAMES = ["x1", "x2", "x3", "x4", "x5", "x6", "y0"]
+TAP_FEEDBACK = 1e-12        # virtual-ground integrator capacitance of the tap bench
+TAP_CYCLE_PERIODS = 12      # one sample and dump of every tap
+TAP_SAMPLE_SLOT = 8         # half periods from the start of a cycle to the sampling edge
+TAP_AMPLITUDE = 0.15        # differential input amplitude
+
+
+def tap_figures(folder, fast, vdd):
+    period = prototype.BENCH_PERIOD[fast]
+    cycle = TAP_CYCLE_PERIODS * period
+    frequency = (1 + 1 / 64) / (prototype.M * period)
+    outputs = [f"out{name}{side}" for name in TAP_NAMES for side in "pn"]
+    references = [f"ref{name}" for name in TAP_NAMES]
+    columns = measure.read_wrdata(folder / "tap.txt", outputs + references)
+    time = columns["time"]
+    cycles = int(round((time[-1] - period / 2) / cycle))
+    if cycles < 9:
+        raise ValueError(f"the record holds {cycles} cycles, the fit needs a warm-up cycle and 8 more")
+    boundaries = np.arange(1, cycles + 1) * cycle
+    sample_times = boundaries[:-1] + TAP_SAMPLE_SLOT * period / 2
+    figures, gains = {}, {}
+    for name in TAP_NAMES:
+        capacitance = -TAP_FEEDBACK * np.interp(cycle, time, columns[f"ref{name}"])
+        differential = np.interp(boundaries, time, columns[f"out{name}p"] - columns[f"out{name}n"])
+        charges = TAP_FEEDBACK * np.diff(differential)
+        gain = measure.tap_charge_gain(sample_times, charges, frequency, TAP_AMPLITUDE, capacitance)
+        gains[name] = gain
+        print(f"tap {name}: {capacitance * 1e15:.3f} fF, gain {abs(gain):.6f}, "
+              f"delay {-np.angle(gain) / (2 * np.pi * frequency) * 1e12:.1f} ps")
+        figures[f"delay_{name}_ps"] = -np.angle(gain) / (2 * np.pi * frequency) * 1e12
+    x_gains = [gains[name] for name in TAP_NAMES if name.startswith("x")]
+    figures["spread_pct"] = measure.gain_spread_pct(x_gains)
+    figures["y_error_pct"] = 100 * abs(gains["y0"] - np.mean(x_gains)) / np.mean(np.abs(x_gains))
+    return figures
+
+
+BENCHES = {"run": run_figures, "alias": alias_figures, "offset": offset_figures, "tap": tap_figures}
 
 
 def main(argv=None):

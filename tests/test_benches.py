@@ -28,3 +28,14 @@ def test_bench_runs_its_transient_once(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     control = text[text.index(".control"):text.index(".endc")]
     assert "run" in control.split() and control.split()[-1] == "quit"
+
+
+def test_tap_bench_matches_its_measurement():
+    from rawtide import post
+    text = (ROOT / "benches" / "tap.sp").read_text()
+    assert re.search(r"^\.param cycle=\{(\d+)\*slot\}", text, re.M).group(1) == str(2 * post.TAP_CYCLE_PERIODS)
+    assert float(re.search(r"^\.param feedback=(\S+)p$", text, re.M).group(1)) * 1e-12 == pytest.approx(post.TAP_FEEDBACK)
+    assert float(re.search(r"^\.param tone=(\S+)$", text, re.M).group(1)) == pytest.approx(post.TAP_AMPLITUDE)
+    assert re.search(r"^Xwindow window_n phase_line opens=\d+ closes=(\d+)$", text, re.M).group(1) == str(post.TAP_SAMPLE_SLOT)
+    taps = re.findall(r"^Xtapx?(\w+) inp inn sum\w+ sum\w+ vcmx .* tap_(\w+)$", text, re.M)
+    assert [name for _, name in taps] == post.TAP_NAMES

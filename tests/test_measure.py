@@ -159,3 +159,54 @@ def test_output_samples_are_read_after_the_fall_of_hold():
     assert np.all(np.isnan(samples[:3]))
     assert samples[20] == pytest.approx(0.020, abs=1e-4)
     assert np.all(np.isfinite(read_times[4:49]))
+
+
+# tap charge gain
+def tap_charges(gain, late, capacitance=60e-15, amplitude=0.15, offset=2e-17):
+    """Charges of a tap that samples the bench's alias sine late by `late` with the given gain."""
+    period = prototype.BENCH_PERIOD[1]
+    frequency = (1 + 1 / 64) / (3 * period)
+    times = (np.arange(1, 17) * 12 + 4) * period
+    charges = capacitance * amplitude * gain * np.sin(2 * np.pi * frequency * (times - late)) + offset
+    return times, charges, frequency
+
+
+def test_tap_gain_recovers_gain_and_delay():
+    print("tap with gain 0.995 sampling 150 ps late")
+    times, charges, frequency = tap_charges(0.995, 150e-12)
+    gain = measure.tap_charge_gain(times, charges, frequency, 0.15, 60e-15)
+    assert abs(gain) == pytest.approx(0.995, rel=1e-9)
+    assert -np.angle(gain) / (2 * np.pi * frequency) == pytest.approx(150e-12, rel=1e-6)
+
+
+def test_tap_gain_sees_a_factor_of_two_and_an_early_tap():
+    times, charges, frequency = tap_charges(1.0, -40e-12)
+    assert abs(measure.tap_charge_gain(times, charges, frequency, 0.15, 30e-15)) == pytest.approx(2.0, rel=1e-9)
+    early = measure.tap_charge_gain(times, charges, frequency, 0.15, 60e-15)
+    assert -np.angle(early) / (2 * np.pi * frequency) == pytest.approx(-40e-12, rel=1e-6)
+
+
+def test_tap_gain_fails_on_garbled_or_short_records():
+    times, charges, frequency = tap_charges(1.0, 0.0)
+    garbled = charges + np.random.default_rng(3).normal(0, 3e-15, len(charges))
+    with pytest.raises(ValueError):
+        measure.tap_charge_gain(times, garbled, frequency, 0.15, 60e-15)
+    missing = charges.copy()
+    missing[4] = np.nan
+    with pytest.raises(ValueError):
+        measure.tap_charge_gain(times, missing, frequency, 0.15, 60e-15)
+    with pytest.raises(ValueError):
+        measure.tap_charge_gain(times[:5], charges[:5], frequency, 0.15, 60e-15)
+    with pytest.raises(ValueError):
+        measure.tap_charge_gain(times, charges, frequency, 0.15, 0.0)
+
+
+def test_gain_spread_takes_the_widest_pair_in_either_order():
+    gains = [1.0, 1.0005 * np.exp(-1j * 0.001), 0.9995]
+    expected = 100 * abs(gains[1] - gains[2]) / np.mean(np.abs(gains))
+    assert measure.gain_spread_pct(gains) == pytest.approx(expected)
+    assert measure.gain_spread_pct(gains[::-1]) == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        measure.gain_spread_pct([1.0])
+    with pytest.raises(ValueError):
+        measure.gain_spread_pct([1.0, np.nan])

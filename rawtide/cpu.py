@@ -1,0 +1,43 @@
+"""CPU time of every bench in a sign-off run"""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def bench_seconds(folder):
+    """ngspice analysis seconds of every run under a sign-off folder, summed by bench."""
+    totals = defaultdict(float)
+    runs = defaultdict(int)
+    for log in sorted(Path(folder).rglob("run.log")):
+        text = log.read_text(errors="replace")
+        found = ANALYSIS_TIME.findall(text)
+        if not found:
+            continue
+        parts = log.relative_to(folder).parts
+        bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
+        totals[bench] += sum(float(value) for value in found)
+        runs[bench] += 1
+    return totals, runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the CPU minutes of every bench of a sign-off run")
+    parser.add_argument("folder", help="the run's folder, such as build/signoff/decimator")
+    args = parser.parse_args(argv)
+    totals, runs = bench_seconds(args.folder)
+    if not totals:
+        print(f"no ngspice run log with an analysis time under {args.folder}")
+        return 1
+    for bench in sorted(totals):
+        print(f"cpu: {bench:12s} {runs[bench]:3d} runs {totals[bench] / 60:8.1f} CPU minutes")
+    print(f"cpu: all benches {sum(totals.values()) / 60:.1f} CPU minutes of ngspice analysis")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
