@@ -9,10 +9,11 @@ Decimator output offset
 .include cells/integrator_b.spice
 .include cells/sample_hold.spice
 .include cells/decimator.spice
+.include benches/next_stage.spice
 
 .param fast=1
 .param period={fast > 0.5 ? 24.692n : 868.056n}
-.param enable_time={12*period}
+.param enable_time={4*period}
 .param stop_time={enable_time + 73*period}
 .param common={0.35*vdd}
 
@@ -65,31 +66,19 @@ Xdut vdd 0 inp inn outp outn clk ibias fast en hold
 + p32 p33 p34 p35 p36 p37 p38 p39 p40 p41 p42 p43 p44 p45 p46 p47
 + p48 p49 p50 p51 p52 p53 p54 p55 p56 p57 p58 p59 decimator
 
-* next stage: 0.5 pF a side, reset to vcmo, sampling while hold is high
-* It connects 1 ns after hold rises and resets half a period after hold falls, so the two never overlap.
-ahold [hold] [hold_d] logic_in
-aconnect hold_d connect_d connect_delay
-.model connect_delay d_buffer(rise_delay=1n fall_delay=10p)
-areset hold_d reset_d reset_delay
-.model reset_delay d_inverter(rise_delay={period/2} fall_delay=10p)
-aload [connect_d reset_d] [connect reset] logic_out
+* next stage, sampling on its bottom plates
 Vnext next_common 0 {common}
-Xconnectp outp loadp connect 0 switch_n w=4u l=0.5u
-Xconnectn outn loadn connect 0 switch_n w=4u l=0.5u
-Xresetp loadp next_common reset 0 switch_n w=2u l=0.5u
-Xresetn loadn next_common reset 0 switch_n w=2u l=0.5u
-XCloadp loadp 0 cap_cmim w=18.2u l=18.2u
-XCloadn loadn 0 cap_cmim w=18.2u l=18.2u
+Xnext outp outn hold loadp loadn bottomp bottomn next_common next_stage period={period}
 
-.save en hold loadp loadn
+.save en hold loadp loadn bottomp bottomn
 * Start from zero without an operating point: before the sequencer's first event every phase line
 * sits at 0 V, which closes every switch at once, and that operating point does not converge at the slow corner.
-.tran {period/20} {stop_time} uic
+.tran {period} {stop_time} uic
 
 .control
 run
 rusage
-wrdata offset.txt en hold loadp loadn
+wrdata offset.txt en hold v(loadp)-v(bottomp) v(loadn)-v(bottomn)
 * Leave before ngspice runs the .tran card a second time after this block.
 quit
 .endc

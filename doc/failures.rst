@@ -31,7 +31,14 @@ At the end of phase A the output of OA1 stepped by 1.2 % of its value, and at th
 Taps tracking with different delays
 -----------------------------------
 
-The first alias runs gave 38.9 dB. All tap switches had one size, so a 6.5 fF tap tracked the input through the same resistance as an 81 fF tap and lagged the 13.7 MHz alias tone by a different RC delay, which acts as a different sampling instant. The switch widths now scale with the tap capacitor, and the smallest tap, already at the least width, has longer switches. The bench tap_delay prints each tap's delay at the alias frequency; it has no row and runs with `make tap-delay` (signoff sim at the three corners). In those runs the spread of the X taps fell from 187 ps to 11 ps at the typical corner, and is 81 ps at the slow corner and 13 ps at the fast corner, set by the 6.5 fF tap whose weight in the rejection is the smallest.
+The first alias runs gave 38.9 dB. All tap switches had one size, so a 6.5 fF tap tracked the input through the same resistance as an 81 fF tap and lagged the 13.7 MHz alias tone by a different RC delay, which acts as a different sampling instant. The switch widths were then scaled with the tap capacitor until an AC deck showed equal delays of the voltage across every tap. That deck measured the wrong quantity (see the next entry) and is removed.
+
+Taps leaking the alias tone through their plate switches
+--------------------------------------------------------
+
+The alias rejection stayed at 37.5 dB at the typical corner after the delays matched. Substitution runs of the whole filter put the leak in the X taps' track and bottom-plate switches together. The tap bench (benches/tap.sp) samples a sine at the alias frequency with one copy of every tap size and its own gate drivers, and fits the charge each tap delivers into a virtual ground. With the taps as they were, the charge gains at the alias frequency differed by 1.86 % in the burst range and 4.11 % in the monitoring range at the typical corner (sign-off simulation of the tap bench on commit e12f8d1's cells), while their voltages agreed within 11 ps. When the 2 um track switch opened, its channel charge drove the floating pair of plates down by about 0.3 V and the bottom plate below ground. The bottom-plate and dump switches on that plate then conducted in subthreshold until the dump, and the charge they leaked depended on the signal. Where the plate did not dip, the bottom-plate switch's resistance times the plate's own parasitic capacitance, which does not scale with the tap, still shifted the sampled charge by up to 60 ps.
+
+The track switches now open through a weak pull-down in the phase driver (track_gate), so their channel charge drains into the input, and the plates stay near 0.16 V. The bottom-plate and dump switches are 0.13 um long, the left-plate short is a small device, and every track switch is 1 um long with its width set in the tap bench. The bench reads 0.031 % at the typical corner in the burst range against the plan's 0.1 %. The 6.5 fF tap, whose plate switches cannot shrink with it, stays 85 ps early at the slow corner and 35 ps late at the fast corner, and its leakage over the long monitoring-range waits moves its gain (see signoff/pending).
 
 Transient benches ran twice
 ---------------------------
