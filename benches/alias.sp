@@ -21,10 +21,19 @@ Decimator alias rejection, burst range
 .param common={0.35*vdd}
 .param tone=0.15
 
-* supply, clock and bias current
+* supply and clock
 Vdd vdd 0 {vdd}
 Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 Rclock clock_source clk 50
+
+* mark every rising clock edge
+* The clock source loses the breakpoint at the end of its rise at some edges, the same ones at
+* every corner, and the solver then crosses the whole edge in one step, on which Newton can
+* diverge. This source adds breakpoints 30 ps and 70 ps into every rise.
+Vguard guard 0 pulse(0 1 30p 40p 40p {period/2} {period})
+Rguard guard 0 1meg
+
+* bias current, range and enable
 Vbench bench_supply 0 {vdd}
 Ibias bench_supply ibias 10u
 Rbias bench_supply ibias 10meg
@@ -79,7 +88,7 @@ Xnext outp outn hold loadp loadn bottomp bottomn next_common next_stage period={
 .save en hold loadp loadn bottomp bottomn
 * Start from zero without an operating point: before the sequencer's first event every phase line
 * sits at 0 V, which closes every switch at once, and that operating point does not converge at the slow corner.
-.tran {period} {stop_time} uic
+.tran {period/20} {stop_time} uic
 
 .control
 run

@@ -19,10 +19,19 @@ Decimator enable, step and power
 .param common={0.35*vdd}
 .param half_scale=0.15
 
-* supply, clock and bias current
+* supply and clock
 Vdd vdd 0 {vdd}
 Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 Rclock clock_source clk 50
+
+* mark every rising clock edge
+* The clock source loses the breakpoint at the end of its rise at some edges, the same ones at
+* every corner, and the solver then crosses the whole edge in one step, on which Newton can
+* diverge. This source adds breakpoints 30 ps and 70 ps into every rise.
+Vguard guard 0 pulse(0 1 30p 40p 40p {period/2} {period})
+Rguard guard 0 1meg
+
+* bias current, range and enable
 Vbench bench_supply 0 {vdd}
 Ibias bench_supply ibias 10u
 Rbias bench_supply ibias 10meg
@@ -72,14 +81,28 @@ Xdut vdd 0 inp inn outp outn clk ibias fast en hold
 Vnext next_common 0 {common}
 Xnext outp outn hold loadp loadn bottomp bottomn next_common next_stage period={period}
 
-.save en hold loadp loadn bottomp bottomn vdd i(Vdd)
+* reference errors, from the release of OA1 and from the 20th output period to the end
+.param release_time={enable_time + 20*period}
+.param late_time={enable_time + 60*period}
+Bvcmx_error vcmx_error 0 v = abs(v(xdut.vcmx) - {0.25*vdd})
+Bvcmo_error vcmo_error 0 v = abs(v(xdut.vcmo) - {0.35*vdd})
+
+.save en hold loadp loadn bottomp bottomn vdd i(Vdd) vcmx_error vcmo_error
 * Start from zero without an operating point: before the sequencer's first event every phase line
 * sits at 0 V, which closes every switch at once, and that operating point does not converge at the slow corner.
-.tran {period} {stop_time} uic
+.tran {period/20} {stop_time} uic
 .meas tran supply_off avg i(Vdd) from={6*period} to={enable_time}
 .meas tran supply_on avg i(Vdd) from={enable_time + 120*period} to={enable_time + 240*period}
 .meas tran pd_current_na param='-supply_off*1e9'
 .meas tran power_uw param='-supply_on*vdd*1e6'
+.meas tran vcmx_worst max v(vcmx_error) from={release_time} to={stop_time}
+.meas tran vcmo_worst max v(vcmo_error) from={release_time} to={stop_time}
+.meas tran vcmx_error_mv param='vcmx_worst*1e3'
+.meas tran vcmo_error_mv param='vcmo_worst*1e3'
+.meas tran reference_error_mv param='500*(vcmx_worst + vcmo_worst + abs(vcmx_worst - vcmo_worst))'
+.meas tran vcmx_late max v(vcmx_error) from={late_time} to={stop_time}
+.meas tran vcmo_late max v(vcmo_error) from={late_time} to={stop_time}
+.meas tran reference_error_late_mv param='500*(vcmx_late + vcmo_late + abs(vcmx_late - vcmo_late))'
 
 .control
 run

@@ -6,13 +6,15 @@
 * 12/0.6 um keeps the 0.65 pF branch at a 1.15 ns time constant with 120 mV of overdrive at the slow corner
 Xtrackp sourcep leftp top vss switch_n w=12u l=0.6u
 Xtrackn sourcen leftn top vss switch_n w=12u l=0.6u
-Xbottomp rightp vcmx bottom vss switch_n w=12u l=0.6u
-Xbottomn rightn vcmx bottom vss switch_n w=12u l=0.6u
+* Plate switches at vcmx are 0.13 um long with the resistance of the 12/0.6 um track switch, so each
+* edge moves a twentieth of the channel charge through vcmx.
+Xbottomp rightp vcmx bottom vss switch_n w=2.6u l=0.13u
+Xbottomn rightn vcmx bottom vss switch_n w=2.6u l=0.13u
 
 * dump into the next integrator
 Xshort leftp leftn dump vss switch_n w=12u l=0.6u
-Xdumpp rightp sump dump vss switch_n w=4u l=0.5u
-Xdumpn rightn sumn dump vss switch_n w=4u l=0.5u
+Xdumpp rightp sump dump vss switch_n w=1.04u l=0.13u
+Xdumpn rightn sumn dump vss switch_n w=1.04u l=0.13u
 
 * estimated wiring
 Cwire_leftp leftp vss 5f

@@ -11,8 +11,8 @@ Xs_track_p inp left_p track vss switch_n w=10u l=0.5u
 Xs_track_n inn left_n track vss switch_n w=10u l=0.5u
 
 * bottom-plate sampling, also parks the outputs at their common mode
-Xs_bottom_p sum_p vcmx bottom vss switch_n w=4u l=0.5u
-Xs_bottom_n sum_n vcmx bottom vss switch_n w=4u l=0.5u
+Xs_bottom_p sum_p vcmx bottom vss switch_n w=1.04u l=0.13u
+Xs_bottom_n sum_n vcmx bottom vss switch_n w=1.04u l=0.13u
 Xs_short outp outn bottom vss switch_n w=4u l=0.5u
 
 * flip the sampling capacitors around the amplifier

@@ -18,9 +18,8 @@ Xbottomn rightn vcmx bottom vss switch_n w={plate_w} l={plate_l}
 
 * dump into the integrator
 * Shorting the left plates together moves only differential charge, so no reference absorbs the dump.
-* The short only equalises the left plates within the half period, so it is small: its channel charge
-* lands on both floating plates when it opens.
-Xshort leftp leftn dump vss switch_n w=0.3u l=0.13u
+* The short sees the signal range, so it is sized like the track switch.
+Xshort leftp leftn dump vss switch_n w={track_w} l={track_l}
 Xdumpp rightp sump dump vss switch_n w={plate_w} l={plate_l}
 Xdumpn rightn sumn dump vss switch_n w={plate_w} l={plate_l}
 
