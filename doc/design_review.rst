@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with each finding worked through a concrete case. A second round of cases arrived later and is entered in the second table. The tests and runs named here are the project's own; the rows of signoff/decimator.limits.toml are named by their row name.
+The plan was reviewed before design work by reading and arithmetic, with each finding worked through a concrete case. A second round of cases arrived later and is entered in the second table, and the repairs from the review of the first whole filter in the third. The tests and runs named here are the project's own; the rows of signoff/decimator.limits.toml are named by their row name.
 
 First round
 -----------
@@ -18,7 +18,7 @@ First round
    * - 1
      - Transmission gates at vdd/2 are off at ss, 1.08 V, -40 C, so a 76 fF tap tracks only 43 % in 12 ns.
      - blocks the design
-     - Common modes at 0.35 vdd (inputs, outputs) and 0.25 vdd (summing nodes), NMOS switches only, L of 0.5 um or more. The input switch needed L = 0.7 um, because the threshold at 0.5 um left 94 mV of overdrive.
+     - Common modes at 0.35 vdd (inputs, outputs) and 0.25 vdd (summing nodes), NMOS switches only, L of 0.5 um or more on the signal. The track switches are 1 um long, because the threshold at 0.5 um left 94 mV of overdrive. Switches with both terminals at vcmx are 0.13 um long.
      - ``switch`` bench at every corner (row switch_overdrive); every whole-filter row at the slow corner.
    * - 2
      - A newest tap of k(B + FB) on the output integrator gives a spread of 419 to 594 and 19 to 23 pF in all.
@@ -44,7 +44,7 @@ First round
      - Sampling-edge skew from flop and route delays is invisible in co-simulation; 100 ps on z^-3 leaves 50.5 dB.
      - misses function on silicon
      - Every tap samples through one identical NOR gate on the clock in the phase driver; the sequencer's outputs change half a period or a whole period before the sampling edge.
-     - The tap_delay bench (make tap-delay) prints every tap's tracking delay at the alias frequency (the spread of the X taps is 11 ps at the typical corner), since a tap that tracks through a slower RC samples late in the same way. Not run yet: the skew run with +/-50 ps on the tap phases and the model's skew term (pending row skew_run).
+     - The ``tap`` bench compares the charge every tap delivers against a sine at the alias frequency, so a tap that samples late shows as a phase difference (row tap_spread). Not run yet: the skew run with +/-50 ps on the tap phases and the model's skew term (pending row skew_run).
    * - 7
      - The OTA current for tau = 2.2 ns with real loads exceeds the 1.5 mW design point.
      - margin on power_burst
@@ -88,3 +88,63 @@ Second round
      - false pass
      - Not built yet. The sequencer is co-simulated, so its current is not in the run bench; clock gating and the flow's power report come with the flow.
      - pending row ``decimator:sequencer_power_down``.
+
+Repairs after the first whole filter
+------------------------------------
+
+The figures are from the sign-off run in a clean clone of commit b1e97fe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - 1
+     - The alias tone leaked through the tap switches: 37.5 dB at tt.
+     - misses function rows
+     - The track switch's channel charge pushed the floating plates below ground, so the plate switches leaked. Track gates open slowly, plate switches are 0.13 um long, track widths are matched in the tap bench. Alias rejection 58.6, 54.9 and 58.1 dB at tt, slow and fast.
+     - ``tap`` bench (row tap_spread, 1.86 % before and 0.084 % after at tt in the burst range; open at the other corners and in the monitoring range); function_tt and function.
+   * - 2
+     - vcmx and vcmo were dividers that their switched loads pumped, up to 0.55 V at slow.
+     - misses enable_settling
+     - Buffered references, 6 pF and 3 pF decoupling, plate switches at vcmx shortened. Enable settling now 0.19 to 0.81 %FS. The references still move by 10 to 67 mV after the release.
+     - ``bias`` bench (row reference_startup); run bench (row reference_error, open).
+   * - 3
+     - Every monitoring-range run stopped with a collapsed timestep.
+     - no figure in that range
+     - The clock source dropped breakpoints at some rising edges, so the solver stepped across the edge. A guard source marks every edge. All six run-bench runs and all 20 monitoring-range offset samples complete.
+     - run and offset benches in the monitoring range.
+   * - 4
+     - The bench's next stage added its own switch charge to every sample.
+     - dc_gain error near 0.18 dB
+     - The next stage samples on its bottom plates, and the sample is read across its capacitors (benches/next_stage.spice).
+     - run, alias and offset benches.
+   * - 5
+     - The sample-and-hold's OTA runs open-loop twice a frame.
+     - output rail excursions
+     - Not built yet.
+     - pending row ``sample_hold_open_loop``.
+   * - 6
+     - The OTA bias lines floated with en low.
+     - power-down current
+     - Pulled to vdd with en low. 77 nA at tt in the monitoring range. The clock still runs in power-down.
+     - run bench (row powerdown_current); ``bias`` bench; pending rows ``clock_power_down`` and ``sequencer_power_down``.
+   * - 7
+     - Switch classes outside the switch bench; CMFB phases overlap; OTA output stack margin negative.
+     - headroom at slow
+     - The switch bench now covers the sample-and-hold and CMFB switches, and finds the CMFB switches at -139 mV at slow. Overlap and stack margin not mended.
+     - ``switch`` bench (row switch_overdrive, open); pending rows ``cmfb_phase_overlap`` and ``crossing_hot_low_supply``.
+   * - 8
+     - Decks run by no row; a fault patch comment that claimed a false value.
+     - rot
+     - bias_dc and bias_enable became the ``bias`` bench, tap_delay was removed (it measured the voltage across a tap, not its charge), the patch comment is gone. Three decks remain.
+     - pending row ``unrun_decks``.
+   * - 9
+     - The whole CI took 414 CPU minutes.
+     - CI on 2 cores
+     - 355 CPU minutes now, with every monitoring-range run completing. The levers tried are listed in signoff/pending.
+     - .ci/run prints every bench's CPU minutes; pending row ``ci_cpu_budget``.

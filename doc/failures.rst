@@ -55,12 +55,28 @@ Whole-filter runs too slow for the CI budget
 
 The first typical run took 8.9 CPU seconds a master period, about 480 time points each. With XSPICE devices present ngspice lowers trtol to 1. The sign-off options now set xtrtol=7 and reltol=1e-3, which gave 2.6 CPU seconds a master period. The phase driver was also cut from about 390 to about 200 MOSFETs, with active-low sequencer outputs driving single inverters and one NOR gate for each tap's sampling edge.
 
+References pumped by their switched loads
+----------------------------------------
+
+vcmx and vcmo were resistive dividers of about 33 kOhm with 1 pF in the burst range, and they fed only switched capacitors, so the charge those loads moved set their average. At the slow corner vcmx rose to 0.55 V for about 40 periods after en, which put the enable settling at 1.86 %FS. Each reference now comes from a single-stage buffer with a PMOS pair, whose decoupling capacitor (6 pF on vcmx, 3 pF on vcmo) is its dominant pole. Its current is mirrored from ibias and scales with the range. Most of the charge still moved through vcmx at each clock edge came from the coupling branches' 12/0.6 um plate switches, whose channel charge crossed vcmx at every edge. Those switches and the sample-and-hold's plate switches, whose terminals sit at vcmx, are now 0.13 um long with the same resistance.
+
+Monitoring-range runs stopping with a collapsed timestep
+--------------------------------------------------------
+
+Every monitoring-range transient at the typical and slow corners stopped at a rising clock edge with a timestep near 5e-20 s. The clock's pulse source dropped the breakpoint at the end of its 100 ps rise at some edges, the same edges at every corner, so the solver stepped across the whole edge (4.3 ns at 85.94 us at the typical corner). Newton diverged on that step to node voltages near 1e20 V, and the PSP model then returned a NaN, which every shorter retry inherited. The review's substitution runs had moved the failure only because they moved the timepoints. A second pulse source in every transient bench now puts breakpoints 30 ps and 70 ps into each rising edge, and the monitoring-range run bench completes at all three corners.
+
+Solver and sequencer settings that did not hold
+-----------------------------------------------
+
+KLU saved about 6 % on a whole-filter run but made the bias bench sixty times slower in the burst range, with a fifth of its timepoints rejected, so the benches use the default solver. A sequencer output delay of 200 ps instead of 1 ns stopped alias runs with "time reversal in Icarus Shim VPI" after rejected timesteps, so the co-simulation keeps 1 ns.
+
 Open failures
 -------------
 
-These are not mended yet and stand in signoff/pending.
+These are not mended yet and stand in signoff/pending, with the figures of the sign-off run in a clean clone of commit b1e97fe.
 
-The alias rejection is 37.5 dB at the typical corner, 47.5 dB at the slow corner and 34.6 dB at the fast corner, against 50 dB. A run with the alias tone alone gives the same 1.85 mV at F_s/64 for 150 mV in, so the leak is linear and not an intermodulation of the two bench tones. The taps' tracking delays agree within 11 ps at the typical corner (tap_delay bench), which rules out sampling skew of the size needed. The improvement toward the cold, slow corner points at a mechanism that grows with temperature or supply, and the cause has not been found yet.
+At the fast corner (ff, 1.32 V, 105 C) the DC gain reads +0.56 dB in the burst range and +0.94 dB in the monitoring range against +0.29 dB, while the typical and slow corners read -0.09 to +0.14 dB. The tap bench at the same corner loses about 1 % of tap gain over the monitoring range's long waits. The 0.13 um plate switches that connect floating plates to vcmx and to the summing nodes leak in subthreshold when hot, which fits both, but no substitution run has confirmed it yet.
 
-Every run in the monitoring range stops with 'timestep too small' at a clock edge (at 85.9 us at the typical corner, at 75.5 us at the slow corner, and earlier in some mismatch samples), with the timestep collapsing to about 5e-20 s. Setting xtrtol, adding rshunt or minbreak, and moving the master period onto the 1 ps grid did not remove it. The burst range does not show it.
+The references still move by 10 to 67 mV after the integrators' release, against a few mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge, together with the OTAs' common mode, which starts near 0.97 V at the slow corner and takes about 30 periods to come down.
 
+The CMFB switches on the OTA outputs (0.5/0.13 um) have too little overdrive over the output swing: -139 mV at the slow corner.

@@ -31,28 +31,44 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; no block is drawn yet), from `signoff run signoff/decimator.toml` on commit a57ba35, the run that .ci/run makes. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; no block is drawn yet), from `signoff run signoff/decimator.toml` in a clean clone of commit b1e97fe, the run that .ci/run makes. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Alias rejection, burst range (50 dB or more) | 37.5 dB | 47.5 dB | 34.6 dB | not met |
-| DC gain, burst range (-0.31 to +0.29 dB) | +0.27 dB | +0.34 dB | +0.38 dB | not met at slow and fast |
-| DC gain, monitoring range | run stopped | run stopped | -0.28 dB | not met (simulator stops) |
-| Step error, burst range, slow corner (1 %FS or less) | 0.36 %FS | 0.68 %FS | | met |
-| Enable settling from sample 32, burst range (1 %FS or less) | 0.40 %FS | 1.86 %FS | 0.44 %FS | not met at slow |
-| Enable settling, monitoring range | run stopped | run stopped | 0.55 %FS | not met (simulator stops) |
+| Alias rejection, burst range (50 dB or more) | 58.6 dB | 54.9 dB | 58.1 dB | met |
+| DC gain, burst range (-0.31 to +0.29 dB) | -0.05 dB | -0.09 dB | +0.56 dB | not met at fast |
+| DC gain, monitoring range | +0.14 dB | -0.03 dB | +0.94 dB | not met at fast |
+| Step error, burst range, slow corner (1 %FS or less) | | 0.11 %FS | | met |
+| Enable settling from sample 32, burst range (1 %FS or less) | 0.39 %FS | 0.19 %FS | 0.58 %FS | met |
+| Enable settling, monitoring range | 0.47 %FS | 0.39 %FS | 0.81 %FS | met |
 | OTA phase margin in the integrating phase (60 deg or more) | 76.2 deg | 75.8 deg | 72.8 deg | met |
 | OTA phase margin in the other phase (60 deg or more) | 64.8 deg | 64.7 deg | 60.8 deg | met |
 | CMFB phase margin (60 deg or more) | 84.4 deg | 83.9 deg | 89.5 deg | met |
-| Supply power, burst range (2600 uW or less) | 1266 uW | | | met |
-| Supply power, monitoring range (100 uW or less) | run stopped | | (51.7 uW) | not met (simulator stops) |
-| Output offset, 20 mismatch samples a range (mean and 3 sigma within 20 mV) | 5 of 40 runs stopped; the others -23.7 to +19.6 mV | | | not met |
-| Switch overdrive, the project's own row (100 mV or more) | 272 mV | 116 mV | 434 mV | met |
+| Output offset, 20 mismatch samples, burst range (mean and 3 sigma within 20 mV) | -9.2 to +7.2 mV | | | met |
+| Output offset, monitoring range | -18.0 to +18.0 mV | | | met |
+| Supply power, burst range (2600 uW or less) | 1333 uW | | | met |
+| Supply power, monitoring range (100 uW or less) | 43.0 uW | | | met |
+| Power-down current, monitoring range, stretch (200 nA or less) | 77 nA | | | met |
+| Tap charge-gain spread at the alias frequency, the project's own row (0.1 % or less) | 0.084 % burst, 0.17 % monitoring | 0.90 %, 0.13 % | 0.34 %, 1.39 % | met at tt burst only |
+| Reference error after the reset, the project's own row (5 mV or less) | 31.5 mV burst, 12.4 mV monitoring | 66.8 mV, 9.8 mV | 20.0 mV, 20.6 mV | not met |
+| Reference start-up, the project's own row (18 periods or less) | 5.1 periods burst, 2.8 monitoring | 6.1, 2.8 | 5.0, 3.0 | met |
+| Switch overdrive, the project's own row (100 mV or more) | 28 mV | -139 mV | 201 mV | not met by the CMFB switches |
 | Planted fault (OTA output load drawn 4 um square) | caught by pm_hold | | | met |
 
-The model, the sequencer's own bench, the OpenROAD flow and the drawn integrator come later; their rows stand in signoff/pending. The stretch rows (noise, power-down current) gate nothing and were not measured in this run.
+The model, the sequencer's own bench, the OpenROAD flow and the drawn integrator come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
 
-The whole run took 58 minutes on 8 cores and 414 CPU minutes, over the plan's 240. A whole-filter transient costs about 3.3 CPU seconds a master period alone and 4.7 s with eight runs sharing the machine; the 40 offset runs take 206 of the CPU minutes.
+The whole run took 45 minutes on 8 cores and 355 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| offset | 40 | 164.3 |
+| run | 6 | 119.8 |
+| alias | 3 | 59.0 |
+| tap | 6 | 6.3 |
+| stability | 6 | 1.6 |
+| bias, switch, fault | 9 | under 1 each |
+
+A whole-filter transient costs about 3 CPU seconds a master period in the burst range and 3.3 to 3.5 seconds in the monitoring range, with eight runs sharing the machine.
 
 The step response of the burst range at the typical corner, with the prototype's (doc/step_response.png, from the tt run above):
 
@@ -61,7 +77,6 @@ The step response of the burst range at the typical corner, with the prototype's
 The spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/alias_spectrum.png, from the same run): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
 
 ![alias spectrum](doc/alias_spectrum.png)
-
 
 ## Using it
 
@@ -83,7 +98,7 @@ Two commands do all the set-up on a fresh machine:
 | cells | one SPICE subcircuit a block; capacitors.spice is generated by the solver |
 | rtl | the sequencer and its phase map |
 | benches | plain ngspice decks, one for each group of rows |
-| rawtide | the solver, the measurements of the transient benches and the plots |
+| rawtide | the solver, the measurements of the transient benches, the plots and the CPU report |
 | signoff | the configuration, the locked limits and the list of open items |
 | tests | pytest, the sequencer trace and the planted faults |
 | doc | the design review, the design failures and the plots |
