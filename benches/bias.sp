@@ -166,6 +166,7 @@ dc vsweep 0 1 0.02
 let swept_mean = mean(i(vswept1))
 let pin_error_pct = 100*vecmax(abs(i(vswept1)/swept_mean - 1))
 print pin_error_pct
+rusage
 * Leave before ngspice runs the .tran card a second time after this block.
 quit
 .endc

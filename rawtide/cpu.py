@@ -13,23 +13,27 @@ def bench_seconds(folder):
     """ngspice analysis seconds of every run under a sign-off folder, summed by bench."""
     totals = defaultdict(float)
     runs = defaultdict(int)
+    unread = []
     for log in sorted(Path(folder).rglob("run.log")):
         text = log.read_text(errors="replace")
         found = ANALYSIS_TIME.findall(text)
         if not found:
+            unread.append(log)
             continue
         parts = log.relative_to(folder).parts
         bench = parts[parts.index("spec") + 1] if "spec" in parts else parts[0]
         totals[bench] += sum(float(value) for value in found)
         runs[bench] += 1
-    return totals, runs
+    return totals, runs, unread
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print the CPU minutes of every bench of a sign-off run")
     parser.add_argument("folder", help="the run's folder, such as build/signoff/decimator")
     args = parser.parse_args(argv)
-    totals, runs = bench_seconds(args.folder)
+    totals, runs, unread = bench_seconds(args.folder)
+    for log in unread:
+        print(f"cpu: no analysis time in {log}, so its run is not counted here")
     if not totals:
         print(f"no ngspice run log with an analysis time under {args.folder}")
         return 1

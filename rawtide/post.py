@@ -85,9 +85,8 @@ def tap_figures(folder, fast, vdd):
         charges = TAP_FEEDBACK * np.diff(differential)
         gain = measure.tap_charge_gain(sample_times, charges, frequency, TAP_AMPLITUDE, capacitance)
         gains[name] = gain
-        print(f"tap {name}: {capacitance * 1e15:.3f} fF, gain {abs(gain):.6f}, "
-              f"delay {-np.angle(gain) / (2 * np.pi * frequency) * 1e12:.1f} ps")
         figures[f"delay_{name}_ps"] = -np.angle(gain) / (2 * np.pi * frequency) * 1e12
+        print(f"tap {name}: {capacitance * 1e15:.3f} fF, gain {abs(gain):.6f}, delay {figures[f'delay_{name}_ps']:.1f} ps")
     x_gains = [gains[name] for name in TAP_NAMES if name.startswith("x")]
     figures["spread_pct"] = measure.gain_spread_pct(x_gains)
     figures["y_error_pct"] = 100 * abs(gains["y0"] - np.mean(x_gains)) / np.mean(np.abs(x_gains))
