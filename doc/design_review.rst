@@ -92,7 +92,7 @@ Second round
 Repairs after the first whole filter
 ------------------------------------
 
-The figures are from the sign-off run in a clean clone of commit b1e97fe.
+The figures are from the sign-off run in a clean clone of commit f195864.
 
 .. list-table::
    :header-rows: 1
@@ -146,5 +146,5 @@ The figures are from the sign-off run in a clean clone of commit b1e97fe.
    * - 9
      - The whole CI took 414 CPU minutes.
      - CI on 2 cores
-     - 355 CPU minutes now, with every monitoring-range run completing. The levers tried are listed in signoff/pending.
+     - 353 CPU minutes now, with every monitoring-range run completing. The levers tried are listed in signoff/pending.
      - .ci/run prints every bench's CPU minutes; pending row ``ci_cpu_budget``.

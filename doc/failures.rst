@@ -73,7 +73,7 @@ KLU saved about 6 % on a whole-filter run but made the bias bench sixty times sl
 Open failures
 -------------
 
-These are not mended yet and stand in signoff/pending, with the figures of the sign-off run in a clean clone of commit b1e97fe.
+These are not mended yet and stand in signoff/pending, with the figures of the sign-off run in a clean clone of commit f195864.
 
 At the fast corner (ff, 1.32 V, 105 C) the DC gain reads +0.56 dB in the burst range and +0.94 dB in the monitoring range against +0.29 dB, while the typical and slow corners read -0.09 to +0.14 dB. The tap bench at the same corner loses about 1 % of tap gain over the monitoring range's long waits. The 0.13 um plate switches that connect floating plates to vcmx and to the summing nodes leak in subthreshold when hot, which fits both, but no substitution run has confirmed it yet.
 

@@ -31,7 +31,7 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; no block is drawn yet), from `signoff run signoff/decimator.toml` in a clean clone of commit b1e97fe, the run that .ci/run makes. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; no block is drawn yet), from `signoff run signoff/decimator.toml` in a clean clone of commit f195864, the run that .ci/run makes. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
@@ -57,16 +57,19 @@ Every figure below comes from the schematic (transistors with junction areas and
 
 The model, the sequencer's own bench, the OpenROAD flow and the drawn integrator come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
 
-The whole run took 45 minutes on 8 cores and 355 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
+The whole run took 45 minutes on 8 cores and 353 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| offset | 40 | 164.3 |
-| run | 6 | 119.8 |
-| alias | 3 | 59.0 |
-| tap | 6 | 6.3 |
+| offset | 40 | 160.7 |
+| run | 6 | 119.6 |
+| alias | 3 | 60.5 |
+| tap | 6 | 6.0 |
+| bias | 6 | 2.9 |
 | stability | 6 | 1.6 |
-| bias, switch, fault | 9 | under 1 each |
+| switch | 3 | under 0.1 |
+
+The fault's own rerun of the stability bench is counted only in the total of 353.0 CPU minutes.
 
 A whole-filter transient costs about 3 CPU seconds a master period in the burst range and 3.3 to 3.5 seconds in the monitoring range, with eight runs sharing the machine.
 
