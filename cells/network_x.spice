@@ -1,7 +1,7 @@
 * X tap network
 
 * Track widths match every tap's charge delay in the tap bench at the typical corner.
-* The 6.5 fF tap, already at the least width, gets a longer track switch instead.
+* Every track switch is 1 um long, and the 6.5 fF tap's switches sit near the least width.
 
 .subckt tap_x1 inp inn sump sumn vcmx bottom top dump vss
 Xswitches inp inn sump sumn leftp leftn rightp rightn vcmx bottom top dump vss tap track_w=1.19u plate_w=0.24u track_l=1.0u

@@ -6,7 +6,7 @@
 * Every tap must deliver its charge with the same delay behind the input, because a tap that samples a
 * different instant leaks the alias tone through the zeros of N'(z). The network sets the widths per tap
 * from the tap bench, which compares the charge each tap delivers against a moving input.
-* L of 1 um: at 0.5 um the threshold rises enough to leave 94 mV of overdrive at the slow corner
+* L of 0.7 um or more (1 um in the X taps): at 0.5 um the threshold rises enough to leave 94 mV of overdrive at the slow corner
 Xtrackp inp leftp top vss switch_n w={track_w} l={track_l}
 Xtrackn inn leftn top vss switch_n w={track_w} l={track_l}
 
