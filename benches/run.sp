@@ -14,8 +14,8 @@ Decimator enable, step and power
 .param fast=1
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={12*period}
-.param step_time={enable_time + 240*period + 0.5*period}
-.param stop_time={enable_time + 363*period}
+.param step_time={enable_time + 156*period + 0.5*period}
+.param stop_time={enable_time + 279*period}
 .param common={0.35*vdd}
 .param half_scale=0.15
 
@@ -92,7 +92,7 @@ Bvcmo_error vcmo_error 0 v = abs(v(xdut.vcmo) - {0.35*vdd})
 * sits at 0 V, which closes every switch at once, and that operating point does not converge at the slow corner.
 .tran {period/20} {stop_time} uic
 .meas tran supply_off avg i(Vdd) from={6*period} to={enable_time}
-.meas tran supply_on avg i(Vdd) from={enable_time + 120*period} to={enable_time + 240*period}
+.meas tran supply_on avg i(Vdd) from={enable_time + 96*period} to={enable_time + 156*period}
 .meas tran pd_current_na param='-supply_off*1e9'
 .meas tran power_uw param='-supply_on*vdd*1e6'
 .meas tran vcmx_worst max v(vcmx_error) from={release_time} to={stop_time}

@@ -14,6 +14,13 @@ ALIAS_AMPLITUDE = 0.15
 INBAND_AMPLITUDE = 0.15
 COLUMNS = ["en", "hold", "loadp", "loadn"]
 
+# run bench: the input steps after this output sample, and the record ends 40 samples later
+STEP_AFTER_SAMPLE = 52
+RUN_SAMPLES = 92
+
+# offset bench: read from the first sample that the settling row holds
+OFFSET_LAST_SAMPLE = 35
+
 
 def read_record(path, fast, count, vdd):
     """Output samples, their read times and the saved columns of one transient bench's record."""
@@ -24,12 +31,12 @@ def read_record(path, fast, count, vdd):
 
 def run_figures(folder, fast, vdd):
     period = prototype.BENCH_PERIOD[fast]
-    samples, read_times, columns = read_record(folder / "run.txt", fast, 120, vdd)
-    print(f"read {np.count_nonzero(np.isfinite(samples))} of 120 output samples")
+    samples, read_times, columns = read_record(folder / "run.txt", fast, RUN_SAMPLES, vdd)
+    print(f"read {np.count_nonzero(np.isfinite(samples))} of {RUN_SAMPLES} output samples")
     enable = measure.crossings(columns["time"], columns["en"], vdd / 2, rising=True)[0]
-    step_time = enable + 240.5 * period
-    final = measure.window_mean(samples, 65, 80)
-    settle = measure.settling_error(samples[:80], 32, final)
+    step_time = enable + (3 * STEP_AFTER_SAMPLE + 0.5) * period
+    final = measure.window_mean(samples, STEP_AFTER_SAMPLE - 7, STEP_AFTER_SAMPLE)
+    settle = measure.settling_error(samples[:STEP_AFTER_SAMPLE], 32, final)
     gain_db, step_error = measure.step_figures(samples, read_times, step_time, HALF_SCALE, -HALF_SCALE, period)
     return {"gain_db": gain_db, "step_error_pct": step_error, "settle_error_pct": settle, "final_mv": 1000 * final}
 
@@ -54,8 +61,8 @@ def alias_figures(folder, fast, vdd):
 
 
 def offset_figures(folder, fast, vdd):
-    samples, _, _ = read_record(folder / "offset.txt", fast, 24, vdd)
-    return {"offset_mv": 1000 * measure.window_mean(samples, 17, 24)}
+    samples, _, _ = read_record(folder / "offset.txt", fast, OFFSET_LAST_SAMPLE, vdd)
+    return {"offset_mv": 1000 * measure.window_mean(samples, 32, OFFSET_LAST_SAMPLE)}
 
 
 TAP_NAMES = ["x1", "x2", "x3", "x4", "x5", "x6", "y0"]

@@ -39,3 +39,26 @@ def test_tap_bench_matches_its_measurement():
     assert re.search(r"^Xwindow window_n phase_line opens=\d+ closes=(\d+)$", text, re.M).group(1) == str(post.TAP_SAMPLE_SLOT)
     taps = re.findall(r"^Xtapx?(\w+) inp inn sum\w+ sum\w+ vcmx .* tap_(\w+)$", text, re.M)
     assert [name for _, name in taps] == post.TAP_NAMES
+
+
+def deck_periods(bench, name):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    found = re.search(rf"^\.param {name}={{enable_time \+ (\d+)\*period", text, re.M)
+    assert found, f"{bench}.sp does not set {name} from enable_time"
+    return int(found.group(1))
+
+
+def test_run_bench_steps_and_stops_where_its_measurement_reads():
+    from rawtide import post
+    step, stop = deck_periods("run", "step_time"), deck_periods("run", "stop_time")
+    print(f"run: step {step} periods, stop {stop} periods after enable")
+    assert step == 3 * post.STEP_AFTER_SAMPLE
+    # last read a quarter period after the fall of hold, 2.2 periods into its output period
+    assert 3 * (post.RUN_SAMPLES - 1) + 2.5 < stop <= 3 * post.RUN_SAMPLES + 3
+
+
+def test_offset_bench_stops_after_its_last_read():
+    from rawtide import post
+    stop = deck_periods("offset", "stop_time")
+    print(f"offset: stop {stop} periods after enable, last sample {post.OFFSET_LAST_SAMPLE}")
+    assert 3 * (post.OFFSET_LAST_SAMPLE - 1) + 2.5 < stop <= 3 * post.OFFSET_LAST_SAMPLE + 3

@@ -96,10 +96,10 @@ def test_alias_rejection_fails_on_a_garbled_record():
 def synthetic_step(gain, offset, latency=measure.LATENCY_PERIODS, sign=1):
     """Read times and samples of an ideal filter with the bench's timing, as the transistors would give them."""
     enable = 12 * PERIOD
-    step_time = enable + 240.5 * PERIOD
+    step_time = enable + 156.5 * PERIOD
     response = measure.input_rate_step(4096)
     dc = np.sum(prototype.numerator()) / np.sum(prototype.denominator())
-    read_times = enable + (np.arange(120) * 3 + 2.2) * PERIOD
+    read_times = enable + (np.arange(92) * 3 + 2.2) * PERIOD
     samples = []
     for read in read_times:
         newest = read - latency * PERIOD
