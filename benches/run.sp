@@ -13,9 +13,10 @@ Decimator enable, step and power
 
 .param fast=1
 .param period={fast > 0.5 ? 24.692n : 868.056n}
-.param enable_time={12*period}
+.param enable_time={4*period}
 .param step_time={enable_time + 156*period + 0.5*period}
-.param stop_time={enable_time + 279*period}
+.param disable_time={enable_time + 279*period}
+.param stop_time={disable_time + 30*period}
 .param common={0.35*vdd}
 .param half_scale=0.15
 
@@ -37,7 +38,7 @@ Ibias bench_supply ibias 10u
 Rbias bench_supply ibias 10meg
 Vfast range_source 0 {fast*vdd}
 Rfast range_source fast 50
-Venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time + 100p} {vdd})
+Venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time + 100p} {vdd} {disable_time} {vdd} {disable_time + 100p} 0)
 Renable enable_source en 50
 
 * input through the source impedance, +150 mV then -150 mV
@@ -81,7 +82,7 @@ Xdut vdd 0 inp inn outp outn clk ibias fast en hold
 Vnext next_common 0 {common}
 Xnext outp outn hold loadp loadn bottomp bottomn next_common next_stage period={period}
 
-* reference errors, from the release of OA1 and from the 20th output period to the end
+* reference errors, from the release of OA1 and from the 20th output period until en falls
 .param release_time={enable_time + 20*period}
 .param late_time={enable_time + 60*period}
 Bvcmx_error vcmx_error 0 v = abs(v(xdut.vcmx) - {0.25*vdd})
@@ -91,17 +92,18 @@ Bvcmo_error vcmo_error 0 v = abs(v(xdut.vcmo) - {0.35*vdd})
 * Start from zero without an operating point: before the sequencer's first event every phase line
 * sits at 0 V, which closes every switch at once, and that operating point does not converge at the slow corner.
 .tran {period/20} {stop_time} uic
-.meas tran supply_off avg i(Vdd) from={6*period} to={enable_time}
+* supply current while running, and late in power-down after a running burst
+.meas tran supply_off avg i(Vdd) from={disable_time + 20*period} to={stop_time}
 .meas tran supply_on avg i(Vdd) from={enable_time + 96*period} to={enable_time + 156*period}
 .meas tran pd_current_na param='-supply_off*1e9'
 .meas tran power_uw param='-supply_on*vdd*1e6'
-.meas tran vcmx_worst max v(vcmx_error) from={release_time} to={stop_time}
-.meas tran vcmo_worst max v(vcmo_error) from={release_time} to={stop_time}
+.meas tran vcmx_worst max v(vcmx_error) from={release_time} to={disable_time}
+.meas tran vcmo_worst max v(vcmo_error) from={release_time} to={disable_time}
 .meas tran vcmx_error_mv param='vcmx_worst*1e3'
 .meas tran vcmo_error_mv param='vcmo_worst*1e3'
 .meas tran reference_error_mv param='500*(vcmx_worst + vcmo_worst + abs(vcmx_worst - vcmo_worst))'
-.meas tran vcmx_late max v(vcmx_error) from={late_time} to={stop_time}
-.meas tran vcmo_late max v(vcmo_error) from={late_time} to={stop_time}
+.meas tran vcmx_late max v(vcmx_error) from={late_time} to={disable_time}
+.meas tran vcmo_late max v(vcmo_error) from={late_time} to={disable_time}
 .meas tran reference_error_late_mv param='500*(vcmx_late + vcmo_late + abs(vcmx_late - vcmo_late))'
 
 .control

@@ -12,7 +12,7 @@
 Xbias ibias fast en ibias1 ibias2 ibias3 vcmo vcmx vdd vss bias
 
 * phases from the sequencer
-Xdriver vdd vss clk p0 p1 p2 p3 p4 p5
+Xdriver vdd vss clk en p0 p1 p2 p3 p4 p5
 + p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + p16 p17 p18 p19 p20 p21 p22 p23 p24 p25
 + p26 p27 p28 p29 p30 p31 p32 p33 p34 p35

@@ -143,9 +143,29 @@ XMP3 pullup window_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 * Phase driver: sequencer bits p0 to p59 in, switch gates out
 * Switch phases arrive active low; the retiming masks (p46, p49, p52) and hold (p53) arrive active high.
 
+.subckt clock_gate clk en clock vdd vss
+
+* NAND of the clock and en
+XMN1 clock_b clk stack vss sg13_lv_nmos w=2u l=0.13u
++ as=0.58p ad=0.3p ps=4.58u pd=2.3u
+XMN2 stack en vss vss sg13_lv_nmos w=2u l=0.13u
++ as=0.3p ad=0.58p ps=2.3u pd=4.58u
+XMP1 clock_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u
++ as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMP2 clock_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
++ as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* drive every gate on the clock
+* About 250 fF of gates hang on the clock, so this stage keeps its edges near the 100 ps of the clock pin.
+XMN3 clock clock_b vss vss sg13_lv_nmos w=6u l=0.13u ng=4
++ as=1.17p ad=0.96p ps=9.16u pd=7.52u
+XMP3 clock clock_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
++ as=2.34p ad=1.92p ps=14.16u pd=11.04u
+.ends clock_gate
+
 * Supplies come first: ngspice numparam takes a port named like a global parameter (vdd) as that parameter when it stands late in a long port list.
 .subckt phase_driver
-+ vdd vss clk p0 p1 p2 p3 p4 p5 p6
++ vdd vss clk en p0 p1 p2 p3 p4 p5 p6
 + p7 p8 p9 p10 p11 p12 p13 p14 p15 p16
 + p17 p18 p19 p20 p21 p22 p23 p24 p25 p26
 + p27 p28 p29 p30 p31 p32 p33 p34 p35 p36
@@ -158,57 +178,62 @@ XMP3 pullup window_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 + ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack shflip
 + hold damp damplate clear reset1 reset2 cmfb1 cmfb2
 
+* stop the clock in power-down
+* en is asynchronous to the clock, so the first and last gated pulses can be short. No window is open
+* then, because the sequencer resets as en falls and starts only after its synchroniser when en rises.
+Xclockgate clk en clock vdd vss clock_gate
+
 * inverted clock for the samples taken at falling edges
-Xclockn clk clkn vdd vss invert
+Xclockn clock clkn vdd vss invert
 
 * X taps sample at rising edges, inside the clock-low half
 * Every tap samples through an identical NOR gate, so the taps keep their spacing of one master period.
 * Copies that dump in the same frames share one dump gate, driven by the first copy's bit.
-Xbottom1a clk p0 bottom1a vdd vss sample_gate
+Xbottom1a clock p0 bottom1a vdd vss sample_gate
 Xtop1a p1 top1a vdd vss track_gate
-Xdump_single clk p46 p2 dump_single vdd vss phase_end
-Xbottom2a clk p3 bottom2a vdd vss sample_gate
+Xdump_single clock p46 p2 dump_single vdd vss phase_end
+Xbottom2a clock p3 bottom2a vdd vss sample_gate
 Xtop2a p4 top2a vdd vss track_gate
-Xdump_pair_a clk p46 p5 dump_pair_a vdd vss phase_end
-Xbottom2b clk p6 bottom2b vdd vss sample_gate
+Xdump_pair_a clock p46 p5 dump_pair_a vdd vss phase_end
+Xbottom2b clock p6 bottom2b vdd vss sample_gate
 Xtop2b p7 top2b vdd vss track_gate
-Xdump_pair_b clk p46 p8 dump_pair_b vdd vss phase_end
-Xbottom3a clk p9 bottom3a vdd vss sample_gate
+Xdump_pair_b clock p46 p8 dump_pair_b vdd vss phase_end
+Xbottom3a clock p9 bottom3a vdd vss sample_gate
 Xtop3a p10 top3a vdd vss track_gate
-Xbottom3b clk p12 bottom3b vdd vss sample_gate
+Xbottom3b clock p12 bottom3b vdd vss sample_gate
 Xtop3b p13 top3b vdd vss track_gate
-Xbottom4a clk p15 bottom4a vdd vss sample_gate
+Xbottom4a clock p15 bottom4a vdd vss sample_gate
 Xtop4a p16 top4a vdd vss track_gate
-Xbottom4b clk p18 bottom4b vdd vss sample_gate
+Xbottom4b clock p18 bottom4b vdd vss sample_gate
 Xtop4b p19 top4b vdd vss track_gate
-Xbottom5a clk p21 bottom5a vdd vss sample_gate
+Xbottom5a clock p21 bottom5a vdd vss sample_gate
 Xtop5a p22 top5a vdd vss track_gate
-Xdump_triple_a clk p46 p23 dump_triple_a vdd vss phase_end
-Xbottom5b clk p24 bottom5b vdd vss sample_gate
+Xdump_triple_a clock p46 p23 dump_triple_a vdd vss phase_end
+Xbottom5b clock p24 bottom5b vdd vss sample_gate
 Xtop5b p25 top5b vdd vss track_gate
-Xdump_triple_b clk p46 p26 dump_triple_b vdd vss phase_end
-Xbottom5c clk p27 bottom5c vdd vss sample_gate
+Xdump_triple_b clock p46 p26 dump_triple_b vdd vss phase_end
+Xbottom5c clock p27 bottom5c vdd vss sample_gate
 Xtop5c p28 top5c vdd vss track_gate
-Xdump_triple_c clk p46 p29 dump_triple_c vdd vss phase_end
-Xbottom6a clk p30 bottom6a vdd vss sample_gate
+Xdump_triple_c clock p46 p29 dump_triple_c vdd vss phase_end
+Xbottom6a clock p30 bottom6a vdd vss sample_gate
 Xtop6a p31 top6a vdd vss track_gate
-Xbottom6b clk p33 bottom6b vdd vss sample_gate
+Xbottom6b clock p33 bottom6b vdd vss sample_gate
 Xtop6b p34 top6b vdd vss track_gate
-Xbottom6c clk p36 bottom6c vdd vss sample_gate
+Xbottom6c clock p36 bottom6c vdd vss sample_gate
 Xtop6c p37 top6c vdd vss track_gate
 
 * Y taps
-Xybottoma clk p39 ybottoma vdd vss sample_gate
+Xybottoma clock p39 ybottoma vdd vss sample_gate
 Xytopa p40 ytopa vdd vss track_gate
 Xydumpa clkn p49 p41 ydumpa vdd vss phase_end
-Xybottomb clk p42 ybottomb vdd vss sample_gate
+Xybottomb clock p42 ybottomb vdd vss sample_gate
 Xytopb p43 ytopb vdd vss track_gate
 Xydumpb clkn p49 p44 ydumpb vdd vss phase_end
 
 * branch A samples OA1 just after the rising edge that ends phase A
 * The branches sample a fixed delay after the edge at which the integrator's inputs open, so that their own
 * switch charge cannot reach a summing node that is still connected.
-Xaedge clk p46 p45 aedge vdd vss retime
+Xaedge clock p46 p45 aedge vdd vss retime
 Xabottom aedge abottom vdd vss delay_short
 Xatop abottom atop vdd vss delay_short
 Xadump clkn p49 p47 adump vdd vss phase_end
@@ -217,7 +242,7 @@ Xadump clkn p49 p47 adump vdd vss phase_end
 Xcedge clkn p49 p48 cedge vdd vss retime
 Xcbottom cedge cbottom vdd vss delay_short
 Xctop cbottom ctop vdd vss delay_short
-Xcdump clk p46 p50 cdump vdd vss phase_end
+Xcdump clock p46 p50 cdump vdd vss phase_end
 Xshedge clkn p52 p51 shedge vdd vss retime
 Xshbottom shedge shbottom vdd vss delay_short
 Xshtrack shbottom shtrack vdd vss delay_short
@@ -238,5 +263,5 @@ Xreset2 p57 reset2 vdd vss invert
 
 * common-mode refresh in the high clock half, sharing in the low half, while the sequencer runs
 Xcmfb1 clkn p58 cmfb1 vdd vss sample_gate
-Xcmfb2 clk p59 cmfb2 vdd vss sample_gate
+Xcmfb2 clock p59 cmfb2 vdd vss sample_gate
 .ends phase_driver

@@ -38,7 +38,11 @@ def test_tap_bench_matches_its_measurement():
     assert float(re.search(r"^\.param tone=(\S+)$", text, re.M).group(1)) == pytest.approx(post.TAP_AMPLITUDE)
     assert re.search(r"^Xwindow window_n phase_line opens=\d+ closes=(\d+)$", text, re.M).group(1) == str(post.TAP_SAMPLE_SLOT)
     taps = re.findall(r"^Xtapx?(\w+) inp inn sum\w+ sum\w+ vcmx .* tap_(\w+)$", text, re.M)
-    assert [name for _, name in taps] == post.TAP_NAMES
+    branches = re.findall(r"^Xbranch(\w) branchp branchn .* coupling$", text, re.M)
+    assert [name for _, name in taps] + branches == post.TAP_NAMES
+    # the branches' retime fires at the rising edge after their arm line rises
+    arm = int(re.search(r"^Xbrancharm branch_arm phase_line opens=(\d+) ", text, re.M).group(1))
+    assert arm + 1 == post.TAP_SAMPLE_SLOT
 
 
 def deck_periods(bench, name):
@@ -50,8 +54,8 @@ def deck_periods(bench, name):
 
 def test_run_bench_steps_and_stops_where_its_measurement_reads():
     from rawtide import post
-    step, stop = deck_periods("run", "step_time"), deck_periods("run", "stop_time")
-    print(f"run: step {step} periods, stop {stop} periods after enable")
+    step, stop = deck_periods("run", "step_time"), deck_periods("run", "disable_time")
+    print(f"run: step {step} periods, en falls {stop} periods after it rises")
     assert step == 3 * post.STEP_AFTER_SAMPLE
     # last read a quarter period after the fall of hold, 2.2 periods into its output period
     assert 3 * (post.RUN_SAMPLES - 1) + 2.5 < stop <= 3 * post.RUN_SAMPLES + 3
