@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 
-.PHONY: all setup build capacitors test signoff demo clean
+.PHONY: all setup build capacitors test signoff demo skew clean
 
 all: build
 
@@ -38,6 +38,10 @@ demo: setup build
 	signoff sim $(CONFIG) run --corner tt --at fast=1
 	signoff sim $(CONFIG) alias --corner tt
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
+
+# alias rejection with +/-50 ps on each tap's sampling edge, against equal delays
+skew: build
+	$(PYTHON) -m rawtide.skew --corner tt
 
 clean:
 	rm -rf build
