@@ -4,6 +4,7 @@ Tap charge gain
 .include cells/tap.spice
 .include cells/network_x.spice
 .include cells/network_y.spice
+.include cells/coupling.spice
 .include cells/phase_driver.spice
 
 .param fast=1
@@ -116,6 +117,31 @@ Xground6n sum6n out6n vcmx virtual_ground
 Xgroundyp sumyp outyp vcmx virtual_ground
 Xgroundyn sumyn outyn vcmx virtual_ground
 
+* coupling branches A and C, fed like an integrator's output
+* An integrator holds its output from the branch's sample to its dump, so the branches sample a held
+* half-scale level. They sample at the rising edge that starts slot 8 through the phase driver's retime
+* and delay stages, and dump in slots 10 and 11.
+Vbranchp branch_source_p 0 {common + tone/2}
+Vbranchn branch_source_n 0 {common - tone/2}
+Rbranchp branch_source_p branchp 100
+Rbranchn branch_source_n branchn 100
+Xbranchenable branch_enable_n phase_line opens=4 closes=8
+Xbrancharm branch_arm phase_line opens=7 closes=10 low=0
+Xbranchedge clk branch_arm branch_enable_n branchedge vdd 0 retime
+Xbranchbottom branchedge branchbottom vdd 0 delay_short
+Xbranchtop branchbottom branchtop vdd 0 delay_short
+Xbranchdump clk amask1 dump1_n branchdump vdd 0 phase_end
+Xbrancha branchp branchn sumap suman leftap leftan rightap rightan vcmx branchbottom branchtop branchdump 0 coupling
+XAp rightap leftap cap_a
+XAn rightan leftan cap_a
+Xbranchc branchp branchn sumcp sumcn leftcp leftcn rightcp rightcn vcmx branchbottom branchtop branchdump 0 coupling
+XCp rightcp leftcp cap_c
+XCn rightcn leftcn cap_c
+Xgroundap sumap outap vcmx virtual_ground
+Xgroundan suman outan vcmx virtual_ground
+Xgroundcp sumcp outcp vcmx virtual_ground
+Xgroundcn sumcn outcn vcmx virtual_ground
+
 * reference charge of every capacitor: a 1 V step into a virtual ground
 Vstep step 0 pwl(0 0 1n 0 1.1n 1)
 Xref1 step ref1 cap_x1
@@ -132,17 +158,21 @@ Xgroundref4 ref4 outref4 0 virtual_ground
 Xgroundref5 ref5 outref5 0 virtual_ground
 Xgroundref6 ref6 outref6 0 virtual_ground
 Xgroundrefy refy outrefy 0 virtual_ground
+Xrefa step refa cap_a
+Xrefc step refc cap_c
+Xgroundrefa refa outrefa 0 virtual_ground
+Xgroundrefc refc outrefc 0 virtual_ground
 
-.tran {period/50} {cycles*cycle + slot}
+.tran {period/50} {cycles*cycle + slot} uic
 
 .control
-save out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n out6p out6n outyp outyn
-save outref1 outref2 outref3 outref4 outref5 outref6 outrefy
-echo sampling a sine at the alias frequency with every tap size
+save out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n out6p out6n outyp outyn outap outan outcp outcn
+save outref1 outref2 outref3 outref4 outref5 outref6 outrefy outrefa outrefc
+echo sampling a sine at the alias frequency with every tap size and both coupling branches
 run
 rusage
 wrdata tap.txt out1p out1n out2p out2n out3p out3n out4p out4n out5p out5n out6p out6n outyp outyn
-+ outref1 outref2 outref3 outref4 outref5 outref6 outrefy
++ outap outan outcp outcn outref1 outref2 outref3 outref4 outref5 outref6 outrefy outrefa outrefc
 quit
 .endc
 .end

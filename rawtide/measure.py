@@ -184,6 +184,20 @@ def tap_charge_gain(sample_times, charges, frequency, amplitude, capacitance):
     return complex(in_phase, quadrature) / (capacitance * amplitude)
 
 
+def held_charge_gain(charges, amplitude, capacitance, tolerance=0.05):
+    """Charge gain of a branch that samples a held input: the mean charge it delivered per dump, over
+    capacitance times the input amplitude. Charges that wander by more than the tolerance fail."""
+    values = np.asarray(charges, dtype=float)
+    if len(values) < 8 or not np.all(np.isfinite(values)):
+        raise ValueError(f"need at least 8 finite charges, got {len(values)}")
+    if not capacitance > 0 or not amplitude > 0:
+        raise ValueError(f"capacitance {capacitance} and amplitude {amplitude} must be positive")
+    mean = float(np.mean(values))
+    if np.ptp(values) > tolerance * abs(mean):
+        raise ValueError("the charges are not the same from one dump to the next")
+    return mean / (capacitance * amplitude)
+
+
 def gain_spread_pct(gains):
     """Largest distance between two complex tap gains, in percent of their mean magnitude."""
     values = np.asarray(list(gains), dtype=complex)

@@ -65,7 +65,8 @@ def offset_figures(folder, fast, vdd):
     return {"offset_mv": 1000 * measure.window_mean(samples, 32, OFFSET_LAST_SAMPLE)}
 
 
-TAP_NAMES = ["x1", "x2", "x3", "x4", "x5", "x6", "y0"]
+TAP_NAMES = ["x1", "x2", "x3", "x4", "x5", "x6", "y0", "a", "c"]
+BRANCH_NAMES = ["a", "c"]    # coupling branches, fed a held input
 TAP_FEEDBACK = 1e-12        # virtual-ground integrator capacitance of the tap bench
 TAP_CYCLE_PERIODS = 12      # one sample and dump of every tap
 TAP_SAMPLE_SLOT = 8         # half periods from the start of a cycle to the sampling edge
@@ -90,13 +91,17 @@ def tap_figures(folder, fast, vdd):
         capacitance = -TAP_FEEDBACK * np.interp(cycle, time, columns[f"ref{name}"])
         differential = np.interp(boundaries, time, columns[f"out{name}p"] - columns[f"out{name}n"])
         charges = TAP_FEEDBACK * np.diff(differential)
-        gain = measure.tap_charge_gain(sample_times, charges, frequency, TAP_AMPLITUDE, capacitance)
-        gains[name] = gain
-        figures[f"delay_{name}_ps"] = -np.angle(gain) / (2 * np.pi * frequency) * 1e12
-        print(f"tap {name}: {capacitance * 1e15:.3f} fF, gain {abs(gain):.6f}, delay {figures[f'delay_{name}_ps']:.1f} ps")
+        if name in BRANCH_NAMES:
+            gains[name] = measure.held_charge_gain(charges[1:], TAP_AMPLITUDE, capacitance)
+            print(f"branch {name}: {capacitance * 1e15:.3f} fF, gain {abs(gains[name]):.6f}")
+            continue
+        gains[name] = measure.tap_charge_gain(sample_times, charges, frequency, TAP_AMPLITUDE, capacitance)
+        figures[f"delay_{name}_ps"] = -np.angle(gains[name]) / (2 * np.pi * frequency) * 1e12
+        print(f"tap {name}: {capacitance * 1e15:.3f} fF, gain {abs(gains[name]):.6f}, delay {figures[f'delay_{name}_ps']:.1f} ps")
     x_gains = [gains[name] for name in TAP_NAMES if name.startswith("x")]
     figures["spread_pct"] = measure.gain_spread_pct(x_gains)
     figures["y_error_pct"] = 100 * abs(gains["y0"] - np.mean(x_gains)) / np.mean(np.abs(x_gains))
+    figures["branch_error_pct"] = max(100 * abs(abs(gains[name]) / np.mean(np.abs(x_gains)) - 1) for name in BRANCH_NAMES)
     return figures
 
 

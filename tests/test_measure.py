@@ -210,3 +210,24 @@ def test_gain_spread_takes_the_widest_pair_in_either_order():
         measure.gain_spread_pct([1.0])
     with pytest.raises(ValueError):
         measure.gain_spread_pct([1.0, np.nan])
+
+
+def test_held_charge_gain_on_a_known_branch():
+    charges = np.full(12, 0.98 * 650e-15 * 0.15)
+    print("branch delivering 98 % of C x V")
+    assert measure.held_charge_gain(charges, 0.15, 650e-15) == pytest.approx(0.98, rel=1e-9)
+    assert measure.held_charge_gain(charges, 0.15, 325e-15) == pytest.approx(1.96, rel=1e-9)
+    assert measure.held_charge_gain(-charges, 0.15, 650e-15) == pytest.approx(-0.98, rel=1e-9)
+
+
+def test_held_charge_gain_fails_on_wandering_or_garbled_charges():
+    charges = np.full(12, 1e-13)
+    wandering = charges * np.linspace(0.9, 1.1, 12)
+    with pytest.raises(ValueError):
+        measure.held_charge_gain(wandering, 0.15, 650e-15)
+    garbled = charges.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.held_charge_gain(garbled, 0.15, 650e-15)
+    with pytest.raises(ValueError):
+        measure.held_charge_gain(charges[:5], 0.15, 650e-15)
