@@ -20,7 +20,7 @@ Xretime_early clk q_early e_n g_early vdd 0 retime
 Xretime_late clk q_late e_n g_late vdd 0 retime
 Xdrive a g_drive vdd 0 drive
 Xdelay_short a g_short vdd 0 delay_short
-Xdelay_long a g_long vdd 0 delay_long
+Xdelay_long a g_long g_long_n vdd 0 delay_long
 
 * Load every output with 0.2 pF
 Cearly g_early 0 0.2p

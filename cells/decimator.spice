@@ -22,7 +22,7 @@ Xdriver vdd vss clk p0 p1 p2 p3 p4 p5
 + bottom3a top3a bottom3b top3b bottom4a top4a bottom4b top4b bottom5a top5a
 + bottom5b top5b bottom5c top5c bottom6a top6a bottom6b top6b bottom6c top6c
 + dump_single dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c ybottoma ytopa ydumpa ybottomb
-+ ytopb ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack
++ ytopb ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack shshort
 + shflip hold damp damplate clear reset1 reset2 cmfb1 cmfb2 phase_driver
 
 * input networks
@@ -48,5 +48,5 @@ XCp rightcp leftcp cap_c
 XCn rightcn leftcn cap_c
 
 * output sample-and-hold
-Xsamplehold out2p out2n outp outn ibias3 vcmo vcmx cmfb1 cmfb2 shtrack shbottom shflip vdd vss sample_hold
+Xsamplehold out2p out2n outp outn ibias3 vcmo vcmx cmfb1 cmfb2 shtrack shbottom shflip shshort vdd vss sample_hold
 .ends decimator

@@ -60,7 +60,7 @@ XMP2 g z vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 .ends delay_short
 
-.subckt delay_long a g vdd vss
+.subckt delay_long a g g_n vdd vss
 
 * Charge rppd and cmim from an inverter
 XMN1 a_n a vss vss sg13_lv_nmos w=1u l=0.13u
@@ -78,13 +78,13 @@ XMN2 z1 ramp vss vss sg13_lv_nmos w=0.5u l=0.13u
 + as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMP2 z1 ramp vdd vdd sg13_lv_pmos w=1u l=0.13u
 + as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMN3 z2 z1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMN3 g_n z1 vss vss sg13_lv_nmos w=1u l=0.13u
 + as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMP3 z2 z1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMP3 g_n z1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 + as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMN4 g z2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMN4 g g_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 + as=0.87p ad=0.57p ps=7.16u pd=3.76u
-XMP4 g z2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMP4 g g_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 + as=1.74p ad=1.14p ps=13.16u pd=6.76u
 
 .ends delay_long
@@ -155,7 +155,7 @@ XMP3 pullup window_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 + top3a bottom3b top3b bottom4a top4a bottom4b top4b bottom5a top5a bottom5b
 + top5b bottom5c top5c bottom6a top6a bottom6b top6b bottom6c top6c dump_single
 + dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c ybottoma ytopa ydumpa ybottomb ytopb
-+ ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack shflip
++ ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack shshort shflip
 + hold damp damplate clear reset1 reset2 cmfb1 cmfb2
 
 * inverted clock for the samples taken at falling edges
@@ -224,8 +224,10 @@ Xshtrack shbottom shtrack vdd vss delay_short
 
 * hold, and the flip switch that opens about 1.5 ns after it
 * The next stage stops sampling at the fall of hold, so the sample-and-hold keeps its loop closed until then.
+* The output short takes the complement from inside the delay line, so it is closed whenever the flip is open
+* and the OTA never runs open-loop; each edge of the pair is one inverter apart.
 Xhold p53 hold vdd vss drive
-Xshflip p53 shflip vdd vss delay_long
+Xshflip p53 shflip shshort vdd vss delay_long
 
 * damping: FB leaves the summing node at the edge and the output a little later
 Xdamp clkn p49 p54 damp vdd vss phase_end
