@@ -224,8 +224,8 @@ Xshtrack shbottom shtrack vdd vss delay_short
 
 * hold, and the flip switch that opens about 1.5 ns after it
 * The next stage stops sampling at the fall of hold, so the sample-and-hold keeps its loop closed until then.
-* The output short takes the complement from inside the delay line, so it is closed whenever the flip is open
-* and the OTA never runs open-loop; each edge of the pair is one inverter apart.
+* The sample-and-hold's output short takes the complement from inside the delay line, so it is closed whenever
+* the flip is open. The two edges of each change are one inverter apart.
 Xhold p53 hold vdd vss drive
 Xshflip p53 shflip shshort vdd vss delay_long
 
