@@ -126,8 +126,8 @@ The figures are from the sign-off run in a clean clone of commit f195864.
    * - 5
      - The sample-and-hold's OTA runs open-loop twice a frame.
      - output rail excursions
-     - Not built yet.
-     - pending row ``sample_hold_open_loop``.
+     - The output short is driven by the complement of the flip line from the flip delay line, so it parks the outputs at vcmo whenever the flip is open. No device is added.
+     - ``sample_hold`` bench, full-scale steps from a source like OA2's output, both ranges (rows sample_hold_parking, sample_hold_summing and sample_hold_error; the last is open at the fast corner in the monitoring range).
    * - 6
      - The OTA bias lines floated with en low.
      - power-down current

@@ -70,6 +70,13 @@ Solver and sequencer settings that did not hold
 
 KLU saved about 6 % on a whole-filter run but made the bias bench sixty times slower in the burst range, with a fifth of its timepoints rejected, so the benches use the default solver. A sequencer output delay of 200 ps instead of 1 ns stopped alias runs with "time reversal in Icarus Shim VPI" after rejected timesteps, so the co-simulation keeps 1 ns.
 
+Sample-and-hold OTA without feedback
+------------------------------------
+
+The output short of the sample-and-hold followed the bottom-plate phase, so it opened at the sampling edge at the end of h4. From then until the flip closed in h0, and from the flip opening in h2 until tracking in h3, the OTA had neither feedback nor a clamp, and its floating summing nodes carried whatever the track and flip switches left on them. In the sample-and-hold bench (benches/sample_hold_tran.sp, full-scale steps from a source like OA2's output) the outputs left vcmo by up to 358 mV while the flip was open in the monitoring range, where each open stretch lasts about half a period of 868 ns, and by 143 to 163 mV in the burst range. The short is now driven by the complement of the flip line, taken from the inverter inside the flip delay line, so it is closed whenever the flip is open and no device is added. At the start of hold the short opens about one inverter delay before the flip switches conduct, while the OTA's inputs are still balanced, and at the end of hold the short closes as the flip switches open. The outputs now stay within 41 to 69 mV of vcmo while the flip is open, at every corner in both ranges (row sample_hold_parking, 100 mV).
+
+The summing nodes still fall by about 0.2 V when the track switches open at the end of h4 and when the flip switches open in h2, because the channel charge of those 10 um switches lands on a floating pair of plates with little capacitance to ground. The drop is common to both sides, and in the bench the nodes stay at least 48 mV above ground (row sample_hold_summing).
+
 Open failures
 -------------
 
@@ -80,3 +87,5 @@ At the fast corner (ff, 1.32 V, 105 C) the DC gain reads +0.56 dB in the burst r
 The references still move by 10 to 67 mV after the integrators' release, against a few mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge, together with the OTAs' common mode, which starts near 0.97 V at the slow corner and takes about 30 periods to come down.
 
 The CMFB switches on the OTA outputs (0.5/0.13 um) have too little overdrive over the output swing: -139 mV at the slow corner.
+
+The sample-and-hold bench, which was not part of that run, reads a held sample 7.6 mV short of a 300 mV input at the fast corner in the monitoring range, against 3 mV (row sample_hold_error), while the other corners read 0.9 to 2.1 mV. The error is proportional to the input, which fits the OTA's DC gain of 37 dB at that corner (pending row ota_monitor_gain) in the flip-around loop.
