@@ -49,14 +49,15 @@ foreach ib 20u 0.625u
   op
   let isup = -1e6*i(vdd)
   if $ib = 20u
-    echo "burst: supply_current_ua = $&isup"
+    echo "supply_burst_ua = $&isup"
   else
-    echo "monitoring: supply_current_ua = $&isup"
+    echo "supply_monitor_ua = $&isup"
   end
 end
 alter @iib[dc] = 20u
 
 * step response in the burst range
+echo stepping the output by 0.3 V
 tran 5p 40n
 let vd = v(outp)-v(outn)
 let vfinal = vd[length(vd)-1]

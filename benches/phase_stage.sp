@@ -44,19 +44,17 @@ let high = 0.9*vdd_value
 
 * Measure retime delays from the second clk rise
 * Each result is preset to 1 s, so a failed measurement shows up as a huge figure.
-echo instance retime_early
 let delay_early = 1
 meas tran delay_early trig v(clk) val=$&half rise=2 targ v(g_early) val=$&half fall=1
-let retime_delay_ps = delay_early*1e12
-print retime_delay_ps
+let retime_early_ps = delay_early*1e12
+print retime_early_ps
 
-echo instance retime_late
 let delay_late = 1
 meas tran delay_late trig v(clk) val=$&half rise=2 targ v(g_late) val=$&half fall=1
-let retime_delay_ps = delay_late*1e12
-print retime_delay_ps
+let retime_late_ps = delay_late*1e12
+print retime_late_ps
 
-let retime_skew_ps = (delay_late - delay_early)*1e12
+let retime_skew_ps = abs(delay_late - delay_early)*1e12
 print retime_skew_ps
 
 * Measure stage delays on the opening edge
@@ -98,6 +96,8 @@ end
 print edge_worst_ps
 
 rusage
+* Leave before ngspice runs the .tran card a second time after this block.
+quit
 .endc
 
 .end

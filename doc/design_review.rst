@@ -141,8 +141,8 @@ The figures are from the sign-off run in a clean clone of commit f195864.
    * - 8
      - Decks run by no row; a fault patch comment that claimed a false value.
      - rot
-     - bias_dc and bias_enable became the ``bias`` bench, tap_delay was removed (it measured the voltage across a tap, not its charge), the patch comment is gone. Three decks remain.
-     - pending row ``unrun_decks``.
+     - bias_dc and bias_enable became the ``bias`` bench, tap_delay was removed (it measured the voltage across a tap, not its charge), the patch comment is gone. ota_step, phase_stage and sample_hold_tran became benches with rows of their own.
+     - ``ota_step`` (rows ota_settling and ota_slew), ``phase_stage`` (row retime_skew) and ``sample_hold`` benches.
    * - 9
      - The whole CI took 414 CPU minutes.
      - CI on 2 cores
