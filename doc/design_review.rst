@@ -126,8 +126,8 @@ The figures are from the sign-off run in a clean clone of commit f195864.
    * - 5
      - The sample-and-hold's OTA runs open-loop twice a frame.
      - output rail excursions
-     - Not built yet.
-     - pending row ``sample_hold_open_loop``.
+     - The output short is driven by the complement of the flip line from the flip delay line, so it parks the outputs at vcmo whenever the flip is open. No device is added.
+     - ``sample_hold`` bench, full-scale steps from a source like OA2's output, both ranges (rows sample_hold_parking, sample_hold_summing and sample_hold_error; the last is open at the fast corner in the monitoring range).
    * - 6
      - The OTA bias lines floated with en low.
      - power-down current
@@ -141,8 +141,8 @@ The figures are from the sign-off run in a clean clone of commit f195864.
    * - 8
      - Decks run by no row; a fault patch comment that claimed a false value.
      - rot
-     - bias_dc and bias_enable became the ``bias`` bench, tap_delay was removed (it measured the voltage across a tap, not its charge), the patch comment is gone. Three decks remain.
-     - pending row ``unrun_decks``.
+     - bias_dc and bias_enable became the ``bias`` bench, tap_delay was removed (it measured the voltage across a tap, not its charge), the patch comment is gone. ota_step, phase_stage and sample_hold_tran became benches with rows of their own.
+     - ``ota_step`` (rows ota_settling and ota_slew), ``phase_stage`` (row retime_skew) and ``sample_hold`` benches.
    * - 9
      - The whole CI took 414 CPU minutes.
      - CI on 2 cores
