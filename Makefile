@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 
-.PHONY: all setup build capacitors test signoff demo clean
+.PHONY: all setup build capacitors layout drc test signoff demo clean
 
 all: build
 
@@ -24,6 +24,14 @@ build/seq.vvp: rtl/sequencer_map.sv rtl/sequencer.sv
 # remake the capacitor arrays from the prototype
 capacitors:
 	$(PYTHON) -m rawtide.solver --write
+
+# drawn integrator, with the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/integrator_d.py
+
+# kit DRC of the drawn integrator, failing on any violation
+drc: layout
+	layout/drc.sh build/layout/integrator_d.gds integrator_d build/drc/integrator_d
 
 # unit tests, then the whole sign-off
 test: setup build

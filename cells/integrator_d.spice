@@ -15,9 +15,4 @@ Xresetp sump vcmx reset vss switch_n w=0.6u l=0.5u
 Xresetn sumn vcmx reset vss switch_n w=0.6u l=0.5u
 Xshort outp outn reset vss switch_n w=12u l=0.6u
 
-* estimated wiring
-Cwire_sump sump vss 20f
-Cwire_sumn sumn vss 20f
-Cwire_outp outp vss 30f
-Cwire_outn outn vss 30f
 .ends integrator_d

@@ -1,0 +1,408 @@
+# Integrator D layout
+
+import os
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build/layout/integrator_d.gds"
+
+# device sizes: model, w (um), l (um), fingers, drain, gate, source
+DEVICES = {
+    "mp_diode": ("pmos", 16, 1, 4, "ibias", "ibias", "vdd"),
+    "mp_tail": ("pmos", 128, 1, 32, "tail", "ibias", "vdd"),
+    "mp_top_p": ("pmos", 52, 1, 13, "cp", "ibias", "vdd"),
+    "mp_top_n": ("pmos", 52, 1, 13, "cn", "ibias", "vdd"),
+    "mp_nbias": ("pmos", 8, 1, 2, "nbias", "ibias", "vdd"),
+    "mp_ncas": ("pmos", 4, 1, 1, "ncas", "ibias", "vdd"),
+    "mp_inp": ("pmos", 100, 0.5, 10, "fn", "sumn", "tail"),
+    "mp_inn": ("pmos", 100, 0.5, 10, "fp", "sump", "tail"),
+    "mp_cas_p": ("pmos", 16, 0.5, 4, "outp", "pcas", "cp"),
+    "mp_cas_n": ("pmos", 16, 0.5, 4, "outn", "pcas", "cn"),
+    "mn_cas_p": ("nmos", 40, 0.5, 4, "outp", "gcp", "fp"),
+    "mn_cas_n": ("nmos", 40, 0.5, 4, "outn", "gcn", "fn"),
+    "mp_bt_p": ("pmos", 4, 1, 1, "btp", "ibias", "vdd"),
+    "mp_bs_p": ("pmos", 2, 0.5, 1, "gcp", "fp", "btp"),
+    "mp_br_p": ("pmos", 2, 0.5, 1, "bdp", "zrep", "btp"),
+    "mn_bd_p": ("nmos", 1, 1, 1, "bdp", "bdp", "vss"),
+    "mn_bm_p": ("nmos", 1, 1, 1, "gcp", "bdp", "vss"),
+    "mp_bt_n": ("pmos", 4, 1, 1, "btn", "ibias", "vdd"),
+    "mp_bs_n": ("pmos", 2, 0.5, 1, "gcn", "fn", "btn"),
+    "mp_br_n": ("pmos", 2, 0.5, 1, "bdn", "zrep", "btn"),
+    "mn_bd_n": ("nmos", 1, 1, 1, "bdn", "bdn", "vss"),
+    "mn_bm_n": ("nmos", 1, 1, 1, "gcn", "bdn", "vss"),
+    "mn_fix_p": ("nmos", 100, 2, 10, "fp", "nbias", "vss"),
+    "mn_fix_n": ("nmos", 100, 2, 10, "fn", "nbias", "vss"),
+    "mn_ctl_p": ("nmos", 100, 2, 10, "fp", "vcmfb", "vss"),
+    "mn_ctl_n": ("nmos", 100, 2, 10, "fn", "vcmfb", "vss"),
+    "mn_rep_cas": ("nmos", 5, 0.5, 1, "nbias", "ncas", "zrep"),
+    "mn_rep_sink": ("nmos", 13.3, 2, 1, "zrep", "nbias", "vss"),
+    "mn_nc_diode": ("nmos", 2, 0.5, 1, "ncas", "ncas", "ync"),
+    "mn_nc_drop": ("nmos", 1, 2, 1, "ync", "ncas", "vss"),
+    "mn_pc_sink": ("nmos", 6.65, 2, 1, "pcas", "nbias", "vss"),
+    "mp_pc_diode": ("pmos", 2, 0.5, 1, "pcas", "pcas", "ypc"),
+    "mp_pc_drop": ("pmos", 1, 2, 1, "ypc", "pcas", "vdd"),
+    "mn_s1_ref_p": ("nmos", 0.5, 0.13, 1, "sp_top", "cmfb1", "nbias"),
+    "mn_s1_ref_n": ("nmos", 0.5, 0.13, 1, "sn_top", "cmfb1", "nbias"),
+    "mn_s1_cm_p": ("nmos", 0.5, 0.13, 1, "sp_bot", "cmfb1", "vcmo"),
+    "mn_s1_cm_n": ("nmos", 0.5, 0.13, 1, "sn_bot", "cmfb1", "vcmo"),
+    "mn_s2_fb_p": ("nmos", 0.5, 0.13, 1, "sp_top", "cmfb2", "vcmfb"),
+    "mn_s2_fb_n": ("nmos", 0.5, 0.13, 1, "sn_top", "cmfb2", "vcmfb"),
+    "mn_s2_out_p": ("nmos", 0.5, 0.13, 1, "sp_bot", "cmfb2", "outp"),
+    "mn_s2_out_n": ("nmos", 0.5, 0.13, 1, "sn_bot", "cmfb2", "outn"),
+    "mn_reset_p": ("nmos", 0.6, 0.5, 1, "sump", "reset", "vcmx"),
+    "mn_reset_n": ("nmos", 0.6, 0.5, 1, "sumn", "reset", "vcmx"),
+    "mn_short": ("nmos", 12, 0.6, 3, "outp", "reset", "outn"),
+}
+
+# MIM capacitors of the OTA: side (um), top plate, bottom plate
+CAPACITORS = {
+    "cc_p": (8, "vcmfb", "outp"),
+    "cc_n": (8, "vcmfb", "outn"),
+    "cs_p": (5.8, "sp_top", "sp_bot"),
+    "cs_n": (5.8, "sn_top", "sn_bot"),
+    "cx_p": (16, "outp", "vss"),
+    "cx_n": (16, "outn", "vss"),
+}
+
+# D array: units a side, fraction cell (w, l), column sides (p = XDp)
+D_UNITS = 60
+D_FRACTION = (2.72, 5.14)
+D_COLUMNS = "pnnppnnppnnp"
+D_ROWS = 10
+
+# rows, mirrored about the middle where devices are matched
+NMOS_ROW = ["mn_rep_cas", "mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
+            "mn_bd_p", "mn_bm_p", "mn_ctl_p", "mn_fix_p", "mn_cas_p", "mn_cas_n", "mn_fix_n", "mn_ctl_n", "mn_bm_n", "mn_bd_n",
+            "mn_s1_ref_p", "mn_s1_ref_n", "mn_s1_cm_p", "mn_s1_cm_n", "mn_s2_fb_p", "mn_s2_fb_n", "mn_s2_out_p", "mn_s2_out_n",
+            "mn_reset_p", "mn_reset_n", "mn_short"]
+PMOS_ROW = ["mp_ncas", "mp_nbias", "mp_diode", "mp_pc_diode", "mp_pc_drop", "mp_bt_p", "mp_bs_p", "mp_br_p",
+            "mp_top_p", "mp_cas_p", "mp_cas_n", "mp_top_n", "mp_br_n", "mp_bs_n", "mp_bt_n", "mp_tail"]
+# input pair split in halves, common centroid, with a dummy at each end
+PAIR_ROW = ["dummy", "mp_inp", "mp_inn", "mp_inn", "mp_inp", "dummy"]
+
+PORTS = ["sump", "sumn", "outp", "outn", "ibias", "vcmo", "vcmx", "cmfb1", "cmfb2", "reset", "vdd", "vss"]
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0),
+    "m5": (67, 0), "via1": (19, 0), "via2": (29, 0), "via3": (49, 0), "via4": (66, 0), "nwell": (31, 0),
+    "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+PAD = 0.4
+TRUNK_PITCH = 0.8
+SLOT_MIN = 3.2
+RISERS = {"s": 0.6, "d": 1.5, "g": 2.4}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("integrator_d")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, name, x, y, side):
+    rect(cell, name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def stack(cell, x, y, low, high):
+    """Vias from metal low up to metal high at one point, with a pad on each metal."""
+    for level in range(low, high + 1):
+        square(cell, METALS[level - 1], x, y, PAD)
+        if level < high:
+            square(cell, f"via{level}", x, y, 0.19)
+
+
+def pcell(kind, **values):
+    return layout.create_cell(kind, "SG13_dev", values)
+
+
+def boxes(cell, name):
+    found = [shape.dbbox() for shape in cell.shapes(layer[name]).each() if not shape.is_text()]
+    return sorted(set((box.left, box.bottom, box.right, box.top) for box in found))
+
+
+# one transistor with its fingers joined: gate bar on top, source bar below, drain bar across on Metal2
+def transistor(name, model, w, l, fingers):
+    device = pcell(model, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)
+    finger = w / fingers
+    stripes = [box for box in boxes(device, "m1") if box[1] == 0 and abs(box[3] - finger) < 1e-6]
+    gates = [box for box in boxes(device, "poly") if box[3] > finger]
+    width = device.dbbox().width()
+    slot = max(width + 1.0, SLOT_MIN)
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0.5, 0)))
+    stripes = [(0.5 + left, 0.5 + right) for left, _, right, _ in stripes]
+    centres = [0.5 + (left + right) / 2 for left, _, right, _ in gates]
+    left_end, right_end = 0.2, slot - 0.4
+
+    # gate bar, contacted over every finger
+    rect(cell, "poly", min(0.5 + gates[0][0], centres[0] - 0.2), finger + 0.10, max(0.5 + gates[-1][2], centres[-1] + 0.2), finger + 0.50)
+    for x in centres:
+        square(cell, "cont", x, finger + 0.32, 0.16)
+    rect(cell, "m1", left_end, finger + 0.19, right_end, finger + 0.65)
+
+    # sources down to their bar
+    for left, right in stripes[0::2]:
+        rect(cell, "m1", left, -0.35, right, 0)
+    rect(cell, "m1", left_end, -0.65, right_end, -0.35)
+
+    # drains up to Metal2
+    for left, right in stripes[1::2]:
+        x = (left + right) / 2
+        rect(cell, "m1", x - 0.145, finger / 2 - 0.145, x + 0.145, finger / 2 + 0.145)
+        square(cell, "via1", x, finger / 2, 0.19)
+    rect(cell, "m2", left_end, finger / 2 - 0.15, right_end, finger / 2 + 0.15)
+
+    points = {"s": (RISERS["s"], -0.5, 1), "d": (RISERS["d"], finger / 2, 2), "g": (RISERS["g"], finger + 0.45, 1)}
+    return cell, slot, finger, points
+
+
+class Router:
+    """Trunks on Metal4 in the channel; Metal3 risers from below and Metal5 risers from above."""
+
+    def __init__(self):
+        self.nets = []
+        self.taps = {}
+
+    def trunk(self, net):
+        if net not in self.nets:
+            self.nets.append(net)
+        return self.nets.index(net)
+
+    def tap(self, net, x, y, level):
+        self.trunk(net)
+        self.taps.setdefault(net, []).append((x, y, level))
+
+    def draw(self, bottom):
+        self.y = {net: bottom + TRUNK_PITCH * index for index, net in enumerate(self.nets)}
+        for net, points in self.taps.items():
+            y_trunk = self.y[net]
+            xs = [x for x, _, _ in points]
+            rect(top, "m4", min(xs) - 0.4, y_trunk - 0.2, max(xs) + 0.4, y_trunk + 0.2)
+            for x, y, level in points:
+                if level < 5 and y < y_trunk:
+                    stack(top, x, y, level, 3)
+                    rect(top, "m3", x - 0.12, y, x + 0.12, y_trunk)
+                    stack(top, x, y_trunk, 3, 4)
+                else:
+                    stack(top, x, y, level, 5)
+                    rect(top, "m5", x - 0.12, y_trunk, x + 0.12, y)
+                    stack(top, x, y_trunk, 4, 5)
+        for net in PORTS:
+            points = self.taps[net]
+            x = min(x for x, _, _ in points) - 0.2
+            top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, self.y[net]))))
+
+    def top(self):
+        return max(self.y.values()) + 0.2
+
+
+router = Router()
+for net in ["vss", "vdd", "sump", "sumn", "outp", "outn"]:
+    router.trunk(net)
+
+# NMOS row, active tops at y = 0
+x = 0.0
+deepest = 0.0
+for name in ["tie"] + NMOS_ROW:
+    if name == "tie":
+        x += SLOT_MIN
+        continue
+    model, w, l, fingers, drain, gate, source = DEVICES[name]
+    cell, slot, finger, points = transistor(name, model, w, l, fingers)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, -finger)))
+    deepest = max(deepest, finger)
+    for terminal, net in zip("dgs", (drain, gate, source)):
+        px, py, level = points[terminal]
+        router.tap(net, x + px, py - finger, level)
+    x += slot
+nmos_end = x
+
+# substrate ties below the row
+tie_y = -deepest - 2.0
+tie_length = nmos_end - 0.4
+top.insert(db.DCellInstArray(pcell("ptap1", w=f"{tie_length:.2f}u", l="1u").cell_index(), db.DTrans(0.2, tie_y)))
+router.tap("vss", 0.6, tie_y + 0.5, 1)
+
+# PMOS rows are mirrored so that their gates face the channel; their y is set once the channel is known
+pmos_cells = []
+x = 0.0
+for name in ["tie"] + PMOS_ROW:
+    if name == "tie":
+        x += SLOT_MIN
+        continue
+    model, w, l, fingers, drain, gate, source = DEVICES[name]
+    cell, slot, finger, points = transistor(name, model, w, l, fingers)
+    pmos_cells.append((cell, x, finger, points, (drain, gate, source)))
+    x += slot
+main_end = x
+x += 3.0
+pair_start = x
+x += SLOT_MIN
+for index, name in enumerate(PAIR_ROW):
+    if name == "dummy":
+        _, w, l, fingers, *_ = DEVICES["mp_inp"]
+        cell, slot, finger, points = transistor(f"mp_dummy_{index}", "pmos", w / fingers, l, 1)
+        nets = ("tail", "tail", "tail")
+    else:
+        model, w, l, fingers, drain, gate, source = DEVICES[name]
+        cell, slot, finger, points = transistor(f"{name}_{index}", model, w / 2, l, fingers // 2)
+        nets = (drain, gate, source)
+    pmos_cells.append((cell, x, finger, points, nets))
+    x += slot
+pair_end = x
+
+# caps of the OTA beside the rows, top plates tabbed out to a via onto Metal5
+caps_start = max(nmos_end, pair_end) + 4.0
+cap_sites = []
+x = caps_start
+for pair in (("cx_p", "cx_n"), ("cc_p", "cc_n"), ("cs_p", "cs_n")):
+    side = CAPACITORS[pair[0]][0]
+    cap_sites += [(pair[0], x, +1), (pair[1], x, -1)]
+    x += side + 4.0
+caps_end = x
+
+# D array to the right, with the riser columns in front of it
+PITCH_X, PITCH_Y = 6.0, 5.5
+d_left = caps_end + 10.0
+
+# channel height follows the number of nets
+for model, w, l, fingers, *nets in DEVICES.values():
+    for net in nets:
+        router.trunk(net)
+for side, *nets in CAPACITORS.values():
+    for net in nets:
+        router.trunk(net)
+channel_bottom = 1.6
+channel_top = channel_bottom + TRUNK_PITCH * (len(router.nets) - 1) + 0.2
+pmos_bottom = channel_top + 1.6
+channel_middle = (channel_bottom + channel_top) / 2
+
+# place the PMOS rows
+tallest = 0.0
+for cell, x, finger, points, nets in pmos_cells:
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(x, pmos_bottom + finger))))
+    for terminal, net in zip("dgs", nets):
+        px, py, level = points[terminal]
+        router.tap(net, x + px, pmos_bottom + finger - py, level)
+    tallest = max(tallest, finger)
+
+# wells and their ties above the rows
+tap_y = pmos_bottom + tallest + 1.8
+for start, end, net in ((0.0, main_end, "vdd"), (pair_start, pair_end, "tail")):
+    rect(top, "nwell", start, pmos_bottom - 1.0, end, tap_y + 1.5)
+    top.insert(db.DCellInstArray(pcell("ntap1", w=f"{end - start - 0.8:.2f}u", l="1u").cell_index(), db.DTrans(start + 0.4, tap_y)))
+    router.tap(net, start + 0.6, tap_y + 0.5, 1)
+
+# OTA capacitors, above (+1) or below (-1) the channel
+for name, x, sense in cap_sites:
+    side, plate, bottom_plate = CAPACITORS[name]
+    cap = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+    y = channel_top + 2.0 + 3.2 if sense > 0 else channel_bottom - 2.0 - 3.2 - side
+    top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(x, y)))
+    near = y if sense > 0 else y + side
+    # bottom plate straight to the channel on its own Metal5
+    low_riser, tab = (x + 0.5, x + side - 1.5) if sense > 0 else (x + side - 0.5, x + 1.5)
+    router.tap(bottom_plate, low_riser, near - sense * 0.6, 5)
+    # top plate out past the bottom plate's edge
+    rect(top, "tm1", tab - 1.0, near + sense * 1.0, tab + 1.0, near - sense * 3.2)
+    square(top, "tv1", tab, near - sense * 2.5, 0.42)
+    square(top, "m5", tab, near - sense * 2.5, 1.2)
+    router.tap(plate, tab, near - sense * 2.5, 5)
+
+
+# D array
+def d_unit(column, row):
+    return d_left + column * PITCH_X, d_bottom + row * PITCH_Y
+
+
+columns = len(D_COLUMNS) + 2
+rows = D_ROWS + 2
+d_bottom = channel_middle - (rows * PITCH_Y) / 2
+unit = pcell("cmim", w="4u", l="4u")
+array_top = d_bottom + (rows - 1) * PITCH_Y + 4.0
+bus = {"outp": d_bottom - 4.6, "outn": array_top + 4.6, "sumn": d_bottom - 7.0, "sump": array_top + 7.0}
+for column in range(columns):
+    side = D_COLUMNS[column - 1] if 0 < column <= len(D_COLUMNS) else None
+    for row in range(rows):
+        x, y = d_unit(column, row)
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
+        dummy = side is None or row in (0, rows - 1)
+        if dummy and side is None:
+            # tie the dummy's plates together beside it
+            outward = -1 if column == 0 else 1
+            edge = x if column == 0 else x + 4.0
+            rect(top, "tm1", edge - outward * 1.0, y + 1.0, edge + outward * 3.2, y + 3.0)
+            rect(top, "m5", edge, y - 0.6, edge + outward * 3.8, y + 4.6)
+            square(top, "tv1", edge + outward * 2.2, y + 2.0, 0.42)
+        elif dummy:
+            outward = -1 if row == 0 else 1
+            edge = y if row == 0 else y + 4.0
+            rect(top, "tm1", x + 1.0, edge - outward * 1.0, x + 3.0, edge + outward * 2.6)
+            rect(top, "m5", x - 0.6, edge, x + 4.6, edge + outward * 3.2)
+            square(top, "tv1", x + 2.0, edge + outward * 1.8, 0.42)
+        else:
+            square(top, "tv2", x + 2.0, y + 2.0, 0.9)
+    x, _ = d_unit(column, 0)
+    # bottom plates of a column as one strip, out to the bus of its side
+    low = d_bottom - 0.6 - 3.2
+    high = array_top + 0.6 + 3.2
+    if side == "p" or column == 0:
+        low = bus["outp"] - 0.5
+    if side == "n" or column == columns - 1:
+        high = bus["outn"] + 0.5
+    rect(top, "m5", x - 0.6, low, x + 4.6, high)
+    # top plates of a column on TopMetal2, out to the bus of its side
+    if side == "p":
+        rect(top, "tm2", x + 1.0, d_bottom + PITCH_Y, x + 3.0, bus["sump"] + 1.25)
+    elif side == "n":
+        rect(top, "tm2", x + 1.0, bus["sumn"] - 1.25, x + 3.0, d_bottom + (rows - 1) * PITCH_Y)
+
+# fraction cells to the right of the array
+right = d_left + columns * PITCH_X + 2.0
+fractions = {"p": right + 2.0, "n": right + 10.0}
+fraction = pcell("cmim", w=f"{D_FRACTION[0]:g}u", l=f"{D_FRACTION[1]:g}u")
+for side, x in fractions.items():
+    y = channel_middle - D_FRACTION[1] / 2
+    top.insert(db.DCellInstArray(fraction.cell_index(), db.DTrans(x, y)))
+    centre = x + D_FRACTION[0] / 2
+    square(top, "tv2", centre, y + D_FRACTION[1] / 2, 0.9)
+    if side == "p":
+        rect(top, "m5", x - 0.6, bus["outp"] - 0.5, x + D_FRACTION[0] + 0.6, y)
+        rect(top, "tm2", centre - 1.0, y + D_FRACTION[1] / 2 - 1.0, centre + 1.0, bus["sump"] + 1.25)
+    else:
+        rect(top, "m5", x - 0.6, y + D_FRACTION[1], x + D_FRACTION[0] + 0.6, bus["outn"] + 0.5)
+        rect(top, "tm2", centre - 1.0, bus["sumn"] - 1.25, centre + 1.0, y + D_FRACTION[1] / 2 + 1.0)
+
+# buses and their risers to the channel
+risers = {"outn": d_left - 4.5, "outp": d_left - 6.0, "sump": d_left - 7.5, "sumn": d_left - 9.0}
+far = {"outp": fractions["p"] + D_FRACTION[0] + 0.6, "outn": fractions["n"] + D_FRACTION[0] + 0.6,
+       "sump": fractions["p"] + D_FRACTION[0] / 2 + 1.0, "sumn": fractions["n"] + D_FRACTION[0] / 2 + 1.0}
+for net in ("outp", "outn"):
+    rect(top, "m5", risers[net] - 0.3, bus[net] - 0.5, far[net], bus[net] + 0.5)
+    router.tap(net, risers[net], bus[net], 5)
+for net in ("sump", "sumn"):
+    rect(top, "tm2", risers[net] - 1.0, bus[net] - 1.25, far[net], bus[net] + 1.25)
+    square(top, "tv2", risers[net], bus[net], 0.9)
+    square(top, "tm1", risers[net], bus[net], 1.9)
+    square(top, "tv1", risers[net], bus[net], 0.42)
+    square(top, "m5", risers[net], bus[net], 0.8)
+    router.tap(net, risers[net], bus[net], 5)
+
+count = len(router.nets)
+router.draw(channel_bottom)
+assert len(router.nets) == count, "a net without a trunk in the channel"
+
+OUT.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(OUT))
+print(f"wrote {OUT.relative_to(ROOT)}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
