@@ -34,11 +34,11 @@ drc: layout
 	layout/drc.sh build/layout/integrator_d.gds integrator_d build/drc/integrator_d
 
 # unit tests, then the whole sign-off
-test: setup build
+test: setup build layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
-signoff: build
+signoff: build layout
 	signoff run $(CONFIG)
 
 # whole filter at the typical corner, with its step and alias plots

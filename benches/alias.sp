@@ -5,7 +5,6 @@ Decimator alias rejection, burst range
 .include cells/network_x.spice
 .include cells/network_y.spice
 .include cells/coupling.spice
-.include cells/integrator_d.spice
 .include cells/integrator_b.spice
 .include cells/sample_hold.spice
 .include cells/decimator.spice
