@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 
-.PHONY: all setup build capacitors layout drc test signoff demo clean
+.PHONY: all setup build capacitors layout drc picture test signoff demo clean
 
 all: build
 
@@ -32,6 +32,10 @@ layout:
 # kit DRC of the drawn integrator, failing on any violation
 drc: layout
 	layout/drc.sh build/layout/integrator_d.gds integrator_d build/drc/integrator_d
+
+# picture of the drawn integrator for the documents
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/integrator_d.gds doc/integrator_d_layout.png
 
 # unit tests, then the whole sign-off
 test: setup build layout
