@@ -208,7 +208,7 @@ class Router:
 
 
 router = Router()
-for net in ["vss", "vdd", "sump", "sumn", "outp", "outn"]:
+for net in ["vdd", "outp", "sump", "vss", "sumn", "outn", "vcmx"]:
     router.trunk(net)
 
 # NMOS row, active tops at y = 0
