@@ -40,6 +40,7 @@ picture: layout
 # unit tests, then the whole sign-off
 test: setup build layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/integrator_d.toml
 	signoff run $(CONFIG)
 
 signoff: build layout

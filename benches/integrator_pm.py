@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+# The extracted integrator has no pin between the OTA and its network, so the loop is opened inside the
+# netlist at the output cascodes' drains, where benches/stability.sp opens it at the OTA's pins.
 CASCODE_GATES = {"gcp", "gcn", "pcas"}
 OUTPUTS = {"outp": "brk_p", "outn": "brk_n"}
 BIAS = {"0": "0.625u", "1": "20u"}
@@ -47,8 +49,8 @@ Bip vss bp i=0.5*v(dmi)
 Bin vss bn i=-0.5*v(dmi)
 
 * summing-node and load capacitors of the phase
-Csp sumn vcmx {{csum}}
-Csn sump vcmx {{csum}}
+Csump sump vcmx {{csum}}
+Csumn sumn vcmx {{csum}}
 Clp bp vcmx {{cload}}
 Cln bn vcmx {{cload}}
 
@@ -145,12 +147,12 @@ def main():
     extracted = re.search(r"(?m)^\S+ .*\bxota_vcmfb\b", text) is not None
     separator = "_" if extracted else "."
 
-    # write the netlist with the loop opened
+    # open the loop in a copy of the netlist
     print(f"opening OA1's loop at its cascode drains ({'extracted' if extracted else 'schematic'} netlist)")
     netlist = folder / "split.spice"
     netlist.write_text(split_outputs(text))
 
-    # one instance for each phase network
+    # write one instance for each phase network
     instances = "\n".join(f"X{name} vdd vss vcmx vcmo c1 c2 rst ibset dmv dmi loopcase csum={csum} cload={cload}"
                           for name, (csum, cload) in NETWORKS.items())
     deck = folder / "pm.sp"
@@ -169,7 +171,7 @@ def main():
     if done.returncode or re.search(r"(?m)^(Error|.*Timestep too small)", output) or set(found) != set(NETWORKS):
         sys.exit(f"ngspice failed or found no crossover; see {log}")
 
-    # report both phases and the lower margin
+    # print both phases and the lower margin
     for case, (mhz, deg) in found.items():
         print(f"crossover_{case}_mhz = {mhz:.4g}")
         print(f"pm_{case}_deg = {deg:.4g}")

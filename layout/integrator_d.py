@@ -13,7 +13,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/layout/integrator_d.gds"
 
-# device sizes: model, w (um), l (um), fingers, drain, gate, source
+# device sizes from cells/ota.spice and cells/integrator_d.spice
+# name: model, w (um), l (um), fingers, drain, gate, source
 DEVICES = {
     "mp_diode": ("pmos", 16, 1, 4, "ibias", "ibias", "vdd"),
     "mp_tail": ("pmos", 128, 1, 32, "tail", "ibias", "vdd"),
@@ -61,7 +62,8 @@ DEVICES = {
     "mn_short": ("nmos", 12, 0.6, 3, "outp", "reset", "outn"),
 }
 
-# MIM capacitors of the OTA: side (um), top plate, bottom plate
+# OTA capacitors
+# name: side (um), top plate, bottom plate
 CAPACITORS = {
     "cc_p": (8, "vcmfb", "outp"),
     "cc_n": (8, "vcmfb", "outn"),
@@ -71,20 +73,18 @@ CAPACITORS = {
     "cx_n": (16, "outn", "vss"),
 }
 
-# D array: units a side, fraction cell (w, l), column sides (p = XDp)
-D_UNITS = 60
-D_FRACTION = (2.72, 5.14)
+# D array arrangement, p for XDp and n for XDn columns
 D_COLUMNS = "pnnppnnppnnp"
 D_ROWS = 10
 
-# rows, mirrored about the middle where devices are matched
+# row order, mirrored about the middle where devices are matched
 NMOS_ROW = ["mn_rep_cas", "mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
             "mn_bd_p", "mn_bm_p", "mn_ctl_p", "mn_fix_p", "mn_cas_p", "mn_cas_n", "mn_fix_n", "mn_ctl_n", "mn_bm_n", "mn_bd_n",
             "mn_s1_ref_p", "mn_s1_ref_n", "mn_s1_cm_p", "mn_s1_cm_n", "mn_s2_fb_p", "mn_s2_fb_n", "mn_s2_out_p", "mn_s2_out_n",
             "mn_reset_p", "mn_reset_n", "mn_short"]
 PMOS_ROW = ["mp_ncas", "mp_nbias", "mp_diode", "mp_pc_diode", "mp_pc_drop", "mp_bt_p", "mp_bs_p", "mp_br_p",
             "mp_top_p", "mp_cas_p", "mp_cas_n", "mp_top_n", "mp_br_n", "mp_bs_n", "mp_bt_n", "mp_tail"]
-# input pair split in halves, common centroid, with a dummy at each end
+# input pair in halves, common centroid between two dummies
 PAIR_ROW = ["dummy", "mp_inp", "mp_inn", "mp_inn", "mp_inp", "dummy"]
 
 PORTS = ["sump", "sumn", "outp", "outn", "ibias", "vcmo", "vcmx", "cmfb1", "cmfb2", "reset", "vdd", "vss"]
@@ -99,6 +99,12 @@ PAD = 0.4
 TRUNK_PITCH = 0.8
 SLOT_MIN = 3.2
 RISERS = {"s": 0.6, "d": 1.5, "g": 2.4}
+
+# read the D array's units and fraction cell from the solver's file
+cap_d = (ROOT / "cells/capacitors.spice").read_text().split(".subckt cap_d ")[1].split(".ends")[0]
+D_UNITS = int(cap_d.split("Xunits")[1].split("m=")[1].split()[0])
+D_FRACTION = tuple(float(cap_d.split("Xfraction")[1].split(f"{key}=")[1].split("u")[0]) for key in "wl")
+assert D_COLUMNS.count("p") * D_ROWS == D_UNITS == D_COLUMNS.count("n") * D_ROWS, "D array does not hold cap_d"
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -131,8 +137,8 @@ def boxes(cell, name):
     return sorted(set((box.left, box.bottom, box.right, box.top) for box in found))
 
 
-# one transistor with its fingers joined: gate bar on top, source bar below, drain bar across on Metal2
 def transistor(name, model, w, l, fingers):
+    """One device in a slot of its own, fingers joined, with a riser point for each terminal."""
     device = pcell(model, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)
     finger = w / fingers
     stripes = [box for box in boxes(device, "m1") if box[1] == 0 and abs(box[3] - finger) < 1e-6]
@@ -145,18 +151,18 @@ def transistor(name, model, w, l, fingers):
     centres = [0.5 + (left + right) / 2 for left, _, right, _ in gates]
     left_end, right_end = 0.2, slot - 0.4
 
-    # gate bar, contacted over every finger
+    # join the gates above the fingers
     rect(cell, "poly", min(0.5 + gates[0][0], centres[0] - 0.2), finger + 0.10, max(0.5 + gates[-1][2], centres[-1] + 0.2), finger + 0.50)
     for x in centres:
         square(cell, "cont", x, finger + 0.32, 0.16)
     rect(cell, "m1", left_end, finger + 0.19, right_end, finger + 0.65)
 
-    # sources down to their bar
+    # join the sources below
     for left, right in stripes[0::2]:
         rect(cell, "m1", left, -0.35, right, 0)
     rect(cell, "m1", left_end, -0.65, right_end, -0.35)
 
-    # drains up to Metal2
+    # join the drains on Metal2 across the middle
     for left, right in stripes[1::2]:
         x = (left + right) / 2
         rect(cell, "m1", x - 0.145, finger / 2 - 0.145, x + 0.145, finger / 2 + 0.145)
@@ -184,6 +190,7 @@ class Router:
         self.taps.setdefault(net, []).append((x, y, level))
 
     def draw(self, bottom):
+        """Draw every trunk, its risers and via stacks, and the port labels."""
         self.y = {net: bottom + TRUNK_PITCH * index for index, net in enumerate(self.nets)}
         for net, points in self.taps.items():
             y_trunk = self.y[net]
@@ -203,21 +210,15 @@ class Router:
             x = min(x for x, _, _ in points) - 0.2
             top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, self.y[net]))))
 
-    def top(self):
-        return max(self.y.values()) + 0.2
-
 
 router = Router()
 for net in ["vdd", "outp", "sump", "vss", "sumn", "outn", "vcmx"]:
     router.trunk(net)
 
-# NMOS row, active tops at y = 0
-x = 0.0
+# place the NMOS row with its active tops at y = 0, after a slot for the tie riser
+x = SLOT_MIN
 deepest = 0.0
-for name in ["tie"] + NMOS_ROW:
-    if name == "tie":
-        x += SLOT_MIN
-        continue
+for name in NMOS_ROW:
     model, w, l, fingers, drain, gate, source = DEVICES[name]
     cell, slot, finger, points = transistor(name, model, w, l, fingers)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, -finger)))
@@ -228,24 +229,23 @@ for name in ["tie"] + NMOS_ROW:
     x += slot
 nmos_end = x
 
-# substrate ties below the row
+# tie the substrate below the row
 tie_y = -deepest - 2.0
 tie_length = nmos_end - 0.4
 top.insert(db.DCellInstArray(pcell("ptap1", w=f"{tie_length:.2f}u", l="1u").cell_index(), db.DTrans(0.2, tie_y)))
 router.tap("vss", 0.6, tie_y + 0.5, 1)
 
-# PMOS rows are mirrored so that their gates face the channel; their y is set once the channel is known
+# lay out the PMOS rows, whose height waits for the channel
 pmos_cells = []
-x = 0.0
-for name in ["tie"] + PMOS_ROW:
-    if name == "tie":
-        x += SLOT_MIN
-        continue
+x = SLOT_MIN
+for name in PMOS_ROW:
     model, w, l, fingers, drain, gate, source = DEVICES[name]
     cell, slot, finger, points = transistor(name, model, w, l, fingers)
     pmos_cells.append((cell, x, finger, points, (drain, gate, source)))
     x += slot
 main_end = x
+
+# keep the input pair in a well of its own, since its body is the tail
 x += 3.0
 pair_start = x
 x += SLOT_MIN
@@ -262,7 +262,7 @@ for index, name in enumerate(PAIR_ROW):
     x += slot
 pair_end = x
 
-# caps of the OTA beside the rows, top plates tabbed out to a via onto Metal5
+# set the OTA capacitors beside the rows
 caps_start = max(nmos_end, pair_end) + 4.0
 cap_sites = []
 x = caps_start
@@ -272,11 +272,11 @@ for pair in (("cx_p", "cx_n"), ("cc_p", "cc_n"), ("cs_p", "cs_n")):
     x += side + 4.0
 caps_end = x
 
-# D array to the right, with the riser columns in front of it
+# leave room for the D array's risers
 PITCH_X, PITCH_Y = 6.0, 5.5
 d_left = caps_end + 10.0
 
-# channel height follows the number of nets
+# size the channel for one trunk a net
 for model, w, l, fingers, *nets in DEVICES.values():
     for net in nets:
         router.trunk(net)
@@ -288,7 +288,7 @@ channel_top = channel_bottom + TRUNK_PITCH * (len(router.nets) - 1) + 0.2
 pmos_bottom = channel_top + 1.6
 channel_middle = (channel_bottom + channel_top) / 2
 
-# place the PMOS rows
+# place the PMOS rows mirrored, gates towards the channel
 tallest = 0.0
 for cell, x, finger, points, nets in pmos_cells:
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(x, pmos_bottom + finger))))
@@ -297,35 +297,35 @@ for cell, x, finger, points, nets in pmos_cells:
         router.tap(net, x + px, pmos_bottom + finger - py, level)
     tallest = max(tallest, finger)
 
-# wells and their ties above the rows
+# draw the wells and tie them above the rows
 tap_y = pmos_bottom + tallest + 1.8
 for start, end, net in ((0.0, main_end, "vdd"), (pair_start, pair_end, "tail")):
     rect(top, "nwell", start, pmos_bottom - 1.0, end, tap_y + 1.5)
     top.insert(db.DCellInstArray(pcell("ntap1", w=f"{end - start - 0.8:.2f}u", l="1u").cell_index(), db.DTrans(start + 0.4, tap_y)))
     router.tap(net, start + 0.6, tap_y + 0.5, 1)
 
-# OTA capacitors, above (+1) or below (-1) the channel
+# place the OTA capacitors above (+1) or below (-1) the channel
 for name, x, sense in cap_sites:
     side, plate, bottom_plate = CAPACITORS[name]
     cap = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
     y = channel_top + 2.0 + 3.2 if sense > 0 else channel_bottom - 2.0 - 3.2 - side
     top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(x, y)))
     near = y if sense > 0 else y + side
-    # bottom plate straight to the channel on its own Metal5
+    # take the bottom plate to the channel on its own Metal5
     low_riser, tab = (x + 0.5, x + side - 1.5) if sense > 0 else (x + side - 0.5, x + 1.5)
     router.tap(bottom_plate, low_riser, near - sense * 0.6, 5)
-    # top plate out past the bottom plate's edge
+    # tab the top plate out past the bottom plate onto Metal5
     rect(top, "tm1", tab - 1.0, near + sense * 1.0, tab + 1.0, near - sense * 3.2)
     square(top, "tv1", tab, near - sense * 2.5, 0.42)
     square(top, "m5", tab, near - sense * 2.5, 1.2)
     router.tap(plate, tab, near - sense * 2.5, 5)
 
 
-# D array
 def d_unit(column, row):
     return d_left + column * PITCH_X, d_bottom + row * PITCH_Y
 
 
+# draw the D array inside a ring of dummy units
 columns = len(D_COLUMNS) + 2
 rows = D_ROWS + 2
 d_bottom = channel_middle - (rows * PITCH_Y) / 2
@@ -339,13 +339,14 @@ for column in range(columns):
         top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
         dummy = side is None or row in (0, rows - 1)
         if dummy and side is None:
-            # tie the dummy's plates together beside it
+            # short the dummy's plates beside it
             outward = -1 if column == 0 else 1
             edge = x if column == 0 else x + 4.0
             rect(top, "tm1", edge - outward * 1.0, y + 1.0, edge + outward * 3.2, y + 3.0)
             rect(top, "m5", edge, y - 0.6, edge + outward * 3.8, y + 4.6)
             square(top, "tv1", edge + outward * 2.2, y + 2.0, 0.42)
         elif dummy:
+            # short the dummy's plates above or below it
             outward = -1 if row == 0 else 1
             edge = y if row == 0 else y + 4.0
             rect(top, "tm1", x + 1.0, edge - outward * 1.0, x + 3.0, edge + outward * 2.6)
@@ -354,7 +355,7 @@ for column in range(columns):
         else:
             square(top, "tv2", x + 2.0, y + 2.0, 0.9)
     x, _ = d_unit(column, 0)
-    # bottom plates of a column as one strip, out to the bus of its side
+    # join a column's bottom plates and run them to their bus
     low = d_bottom - 0.6 - 3.2
     high = array_top + 0.6 + 3.2
     if side == "p" or column == 0:
@@ -362,13 +363,13 @@ for column in range(columns):
     if side == "n" or column == columns - 1:
         high = bus["outn"] + 0.5
     rect(top, "m5", x - 0.6, low, x + 4.6, high)
-    # top plates of a column on TopMetal2, out to the bus of its side
+    # join a column's top plates on TopMetal2 and run them to their bus
     if side == "p":
         rect(top, "tm2", x + 1.0, d_bottom + PITCH_Y, x + 3.0, bus["sump"] + 1.25)
     elif side == "n":
         rect(top, "tm2", x + 1.0, bus["sumn"] - 1.25, x + 3.0, d_bottom + (rows - 1) * PITCH_Y)
 
-# fraction cells to the right of the array
+# add the fraction cells right of the array
 right = d_left + columns * PITCH_X + 2.0
 fractions = {"p": right + 2.0, "n": right + 10.0}
 fraction = pcell("cmim", w=f"{D_FRACTION[0]:g}u", l=f"{D_FRACTION[1]:g}u")
@@ -384,7 +385,7 @@ for side, x in fractions.items():
         rect(top, "m5", x - 0.6, y + D_FRACTION[1], x + D_FRACTION[0] + 0.6, bus["outn"] + 0.5)
         rect(top, "tm2", centre - 1.0, bus["sumn"] - 1.25, centre + 1.0, y + D_FRACTION[1] / 2 + 1.0)
 
-# buses and their risers to the channel
+# bring the buses down to the channel
 risers = {"outn": d_left - 4.5, "outp": d_left - 6.0, "sump": d_left - 7.5, "sumn": d_left - 9.0}
 far = {"outp": fractions["p"] + D_FRACTION[0] + 0.6, "outn": fractions["n"] + D_FRACTION[0] + 0.6,
        "sump": fractions["p"] + D_FRACTION[0] / 2 + 1.0, "sumn": fractions["n"] + D_FRACTION[0] / 2 + 1.0}
@@ -399,10 +400,12 @@ for net in ("sump", "sumn"):
     square(top, "m5", risers[net], bus[net], 0.8)
     router.tap(net, risers[net], bus[net], 5)
 
+# route the channel and label the ports
 count = len(router.nets)
 router.draw(channel_bottom)
 assert len(router.nets) == count, "a net without a trunk in the channel"
 
+# write the GDS
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
 print(f"wrote {OUT.relative_to(ROOT)}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
