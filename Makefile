@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/decimator.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all setup build capacitors layout drc picture test signoff demo clean
 
