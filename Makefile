@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/decimator.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build capacitors test signoff demo skew clean
+.PHONY: all setup build capacitors layout drc picture test signoff demo skew clean
 
 all: build
 
@@ -25,12 +26,25 @@ build/seq.vvp: rtl/sequencer_map.sv rtl/sequencer.sv
 capacitors:
 	$(PYTHON) -m rawtide.solver --write
 
+# drawn integrator, with the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/integrator_d.py
+
+# kit DRC of the drawn integrator, failing on any violation
+drc: layout
+	layout/drc.sh build/layout/integrator_d.gds integrator_d build/drc/integrator_d
+
+# picture of the drawn integrator for the documents
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/integrator_d.gds doc/integrator_d_layout.png
+
 # unit tests, then the whole sign-off
-test: setup build
+test: setup build layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/integrator_d.toml
 	signoff run $(CONFIG)
 
-signoff: build
+signoff: build layout
 	signoff run $(CONFIG)
 
 # whole filter at the typical corner, with its step and alias plots
@@ -40,7 +54,7 @@ demo: setup build
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
 
 # alias rejection with +/-50 ps on each tap's sampling edge, against equal delays
-skew: build
+skew: build layout
 	$(PYTHON) -m rawtide.skew --corner tt
 
 clean:

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PARTS = ["cells", "benches", "signoff", "rtl", "rawtide", "build/seq.vvp"]
+PARTS = ["cells", "benches", "signoff", "rtl", "rawtide", "layout", "build/seq.vvp", "build/layout"]
 SKEW_PS = 50
 BASE_PS = 80
 SEED = 6
