@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build capacitors layout drc picture test signoff demo skew clean
+.PHONY: all setup build capacitors layout drc extract picture test signoff demo skew clean
 
 all: build
 
@@ -34,17 +34,23 @@ layout:
 drc: layout
 	layout/drc.sh build/layout/integrator_d.gds integrator_d build/drc/integrator_d
 
+# extracted integrator with its fingers merged, which the whole-filter benches simulate
+# Magic gives one device a finger, which made each whole-filter run about 45 % slower.
+extract: layout
+	signoff extract signoff/integrator_d.toml integrator_d
+	$(PYTHON) -m rawtide.fingers build/extracted/integrator_d.spice build/extracted/integrator_d_fingers.spice
+
 # picture of the drawn integrator for the documents
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/integrator_d.gds doc/integrator_d_layout.png
 
 # unit tests, then the whole sign-off
-test: setup build layout
+test: setup build extract
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/integrator_d.toml
 	signoff run $(CONFIG)
 
-signoff: build layout
+signoff: build extract
 	signoff run $(CONFIG)
 
 # whole filter at the typical corner, with its step and alias plots
@@ -54,7 +60,7 @@ demo: setup build
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
 
 # alias rejection with +/-50 ps on each tap's sampling edge, against equal delays
-skew: build layout
+skew: build extract
 	$(PYTHON) -m rawtide.skew --corner tt
 
 clean:

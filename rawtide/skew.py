@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PARTS = ["cells", "benches", "signoff", "rtl", "rawtide", "layout", "build/seq.vvp", "build/layout"]
+PARTS = ["cells", "benches", "signoff", "rtl", "rawtide", "layout", "build/seq.vvp", "build/layout", "build/extracted"]
 SKEW_PS = 50
 BASE_PS = 80
 SEED = 6
@@ -90,7 +90,6 @@ def prepare(folder, skews):
 
 
 def run_alias(folder, corner):
-    print(f"running alias at {corner} in {folder}", flush=True)
     result = subprocess.run(["signoff", "sim", "signoff/decimator.toml", "alias", "--corner", corner],
                             cwd=folder, capture_output=True, text=True)
     (folder / "alias.log").write_text(result.stdout + result.stderr)
@@ -119,6 +118,7 @@ def main(argv=None):
     prepare(out / "skewed", skews)
 
     # Run both at once
+    print(f"running alias at {args.corner} in {out / 'equal'} and {out / 'skewed'}", flush=True)
     with ThreadPoolExecutor(2) as pool:
         (equal, equal_delays), (skewed, skewed_delays) = pool.map(
             lambda name: run_alias(out / name, args.corner), ["equal", "skewed"])
