@@ -36,7 +36,7 @@ Vrefresh refresh_n 0 0
 Xclockn clk clkn vdd 0 invert
 Xshedge clkn mask window_n shedge vdd 0 retime
 Xshbottom shedge shbottom vdd 0 delay_short
-Xshtrack shbottom shtrack vdd 0 delay_short
+Xshtrack shbottom shtrack vdd 0 track_release
 Xhold hold_line hold vdd 0 drive
 Xshflip hold_line shflip shshort vdd 0 delay_long
 Xcmfb1 clkn refresh_n cmfb1 vdd 0 sample_gate

@@ -129,7 +129,7 @@ Xbranchenable branch_enable_n phase_line opens=4 closes=8
 Xbrancharm branch_arm phase_line opens=7 closes=10 low=0
 Xbranchedge clk branch_arm branch_enable_n branchedge vdd 0 retime
 Xbranchbottom branchedge branchbottom vdd 0 delay_short
-Xbranchtop branchbottom branchtop vdd 0 delay_short
+Xbranchtop branchbottom branchtop vdd 0 track_release
 Xbranchdump clk amask1 dump1_n branchdump vdd 0 phase_end
 Xbrancha branchp branchn sumap suman leftap leftan rightap rightan vcmx branchbottom branchtop branchdump 0 coupling
 XAp rightap leftap cap_a

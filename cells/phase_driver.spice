@@ -60,6 +60,21 @@ XMP2 g z vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 .ends delay_short
 
+.subckt track_release a g vdd vss
+
+* Delay like delay_short, then release the track gate slowly
+* A fast fall pushes the large track switch's channel charge onto the floating plate pair, whose plate
+* switches then leak it away at 105 C. Falling over about a nanosecond drains it into the low-impedance source.
+XMN1 z a vss vss sg13_lv_nmos w=0.3u l=0.16u
++ as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP1 z a vdd vdd sg13_lv_pmos w=0.6u l=0.16u
++ as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN2 g z vss vss sg13_lv_nmos w=0.5u l=0.5u
++ as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMP2 g z vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
++ as=1.74p ad=1.14p ps=13.16u pd=6.76u
+.ends track_release
+
 .subckt delay_long a g g_n vdd vss
 
 * Charge rppd and cmim from an inverter
@@ -235,17 +250,17 @@ Xydumpb clkn p49 p44 ydumpb vdd vss phase_end
 * switch charge cannot reach a summing node that is still connected.
 Xaedge clock p46 p45 aedge vdd vss retime
 Xabottom aedge abottom vdd vss delay_short
-Xatop abottom atop vdd vss delay_short
+Xatop abottom atop vdd vss track_release
 Xadump clkn p49 p47 adump vdd vss phase_end
 
 * branch C and the sample-and-hold sample OA2 just after the falling edge that ends phase B
 Xcedge clkn p49 p48 cedge vdd vss retime
 Xcbottom cedge cbottom vdd vss delay_short
-Xctop cbottom ctop vdd vss delay_short
+Xctop cbottom ctop vdd vss track_release
 Xcdump clock p46 p50 cdump vdd vss phase_end
 Xshedge clkn p52 p51 shedge vdd vss retime
 Xshbottom shedge shbottom vdd vss delay_short
-Xshtrack shbottom shtrack vdd vss delay_short
+Xshtrack shbottom shtrack vdd vss track_release
 
 * hold, and the flip switch that opens about 1.5 ns after it
 * The next stage stops sampling at the fall of hold, so the sample-and-hold keeps its loop closed until then.
