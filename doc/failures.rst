@@ -77,12 +77,22 @@ The output short of the sample-and-hold followed the bottom-plate phase, so it o
 
 The summing nodes still fall by about 0.2 V when the track switches open at the end of h4 and when the flip switches open in h2, because the channel charge of those 10 um switches lands on a floating pair of plates with little capacitance to ground. The drop is common to both sides, and in the bench the nodes stay at least 48 mV above ground (row sample_hold_summing).
 
+DC gain high at the fast corner
+-------------------------------
+
+At the fast corner the DC gain read +0.56 dB in the burst range and +0.94 dB in the monitoring range against +0.29 dB. Substitution runs of the burst-range run bench at that corner (signoff sim on copies of commit d56156f), one class of switches ideal at a time, gave +0.60 dB with ideal tap switches, +0.25 dB with ideal sample-and-hold and integrator switches, and +0.08 dB with ideal coupling-branch switches. Within the branches, ideal track and short switches gave +0.04 dB. The tap bench then got both branches, sampling a held level as an integrator's output is held between the branch's sample and its dump. In that bench (commit 32223f6) at the fast corner branch A delivered 98.7 % and branch C 97.0 % of their charge in the burst range, and 95.2 % and 89.0 % in the monitoring range. Either ideal track switches or ideal plate switches restored 100 %, and a longer delay between the bottom-plate edge and the track edge changed nothing. This is the taps' old failure again: the 12 um track switch's channel charge pushed the floating plate pair down when it opened fast, and the 0.13 um plate switches, hot and fast, leaked from the displaced plate until the dump.
+
+The branches' and the sample-and-hold's track gates are now released through a weak 0.5/0.5 um pull-down (track_release in the phase driver) over about a nanosecond, so the channel charge drains into the integrator's output. The branches deliver 99.9 % at the fast corner in the burst range and 99.8 % and 99.7 % in the monitoring range (row branch_gain), and the run bench at the fast corner reads -0.06 dB (burst) and -0.01 dB (monitoring) on the extracted integrator (signoff sim of commit dee1340).
+
+Whole-filter runs slower on the extracted integrator
+---------------------------------------------------
+
+Magic writes one device a finger, so the extracted integrator held 173 MOSFETs where its schematic has 47, and a whole-filter alias run took about 45 % more CPU time. rawtide/fingers.py merges the fingers that share model, gate, bulk, length and drain-source pair into one multi-finger device with their widths, junction areas and perimeters summed, and keeps every wiring capacitor. The decimator configuration names that netlist as the integrator's own extraction, which sign-off compares with the schematic and with Magic's capacitance.
+
 Open failures
 -------------
 
 These are not mended yet and stand in signoff/pending, with the figures of the sign-off run in a clean clone of commit f195864.
-
-At the fast corner (ff, 1.32 V, 105 C) the DC gain reads +0.56 dB in the burst range and +0.94 dB in the monitoring range against +0.29 dB, while the typical and slow corners read -0.09 to +0.14 dB. The tap bench at the same corner loses about 1 % of tap gain over the monitoring range's long waits. The 0.13 um plate switches that connect floating plates to vcmx and to the summing nodes leak in subthreshold when hot, which fits both, but no substitution run has confirmed it yet.
 
 The references still move by 10 to 67 mV after the integrators' release, against a few mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge, together with the OTAs' common mode, which starts near 0.97 V at the slow corner and takes about 30 periods to come down.
 
