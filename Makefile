@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build capacitors layout drc extract picture test signoff demo skew clean
+.PHONY: all setup build capacitors layout drc extract picture test signoff demo crossings skew clean
 
 all: build
 
@@ -58,6 +58,21 @@ demo: setup build
 	signoff sim $(CONFIG) run --corner tt --at fast=1
 	signoff sim $(CONFIG) alias --corner tt
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
+
+# shortest bench of each block at the crossings of the ranges: fast and hot at low supply, slow and cold at high supply
+CROSSING_BENCHES := switch stability bias tap sample_hold ota_step phase_stage
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  for crossing in "fast 1.08" "slow 1.32"; do set -- $$crossing; \
+	    echo "crossings: $$bench at $$1 with vdd $$2"; \
+	    signoff sim $(CONFIG) $$bench --corner $$1 --at vdd=$$2 --out build/signoff/crossing_$${bench}_$$1 \
+	      > build/crossings/$${bench}_$$1.log 2>&1; \
+	    if grep -q "ngspice: Error\|^Traceback" build/crossings/$${bench}_$$1.log || ! grep -q "^row" build/crossings/$${bench}_$$1.log; then \
+	      echo "crossings: $$bench at $$1 did not run, see build/crossings/$${bench}_$$1.log"; exit 1; fi; \
+	    grep "^row" build/crossings/$${bench}_$$1.log; \
+	  done; \
+	done
 
 # alias rejection with +/-50 ps on each tap's sampling edge, against equal delays
 skew: build extract

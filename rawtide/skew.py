@@ -89,22 +89,28 @@ def prepare(folder, skews):
     deck.write_text(text)
 
 
+def read_alias(folder):
+    """Rejection and line delays (ps) that one alias run printed into its alias.log."""
+    text = (folder / "alias.log").read_text()
+    found = re.findall(r"^alias \w+: .*\brejection_db=(-?[\d.]+(?:e[-+]?\d+)?)", text, re.M)
+    if not found or "ngspice: Error" in text:
+        raise RuntimeError(f"the alias run in {folder} failed or printed no rejection; see {folder / 'alias.log'}")
+    delays = {name: 1e12 * float(value) for name, value in re.findall(r"\bdelay_(bottom\w+)=([-+\d.e]+)", text)}
+    return float(found[-1]), delays
+
+
 def run_alias(folder, corner):
     result = subprocess.run(["signoff", "sim", "signoff/decimator.toml", "alias", "--corner", corner],
                             cwd=folder, capture_output=True, text=True)
     (folder / "alias.log").write_text(result.stdout + result.stderr)
-    found = re.findall(r"alias\.rejection_db\s*=?\s*(-?[\d.]+(?:e[-+]?\d+)?)", result.stdout)
-    if result.returncode != 0 or not found:
-        raise RuntimeError(f"the alias run in {folder} failed or printed no rejection; see {folder / 'alias.log'}")
-    delays = {name: 1e12 * float(value) for name, value in
-              re.findall(r"delay_(bottom\w+)\s*=\s*([-+\d.e]+)", result.stdout)}
-    return float(found[-1]), delays
+    return read_alias(folder)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=str(ROOT / "build" / "skew"))
+    parser.add_argument("--report", action="store_true", help="read the logs of the last runs instead of running")
     args = parser.parse_args(argv)
     out = Path(args.out)
 
@@ -113,15 +119,18 @@ def main(argv=None):
     skews = skew_pattern(names)
     print("skew on each sampling edge, ps: " + ", ".join(f"{name} {value:+d}" for name, value in skews.items()))
 
-    # Build both copies
-    prepare(out / "equal", {})
-    prepare(out / "skewed", skews)
+    if args.report:
+        (equal, equal_delays), (skewed, skewed_delays) = read_alias(out / "equal"), read_alias(out / "skewed")
+    else:
+        # Build both copies
+        prepare(out / "equal", {})
+        prepare(out / "skewed", skews)
 
-    # Run both at once
-    print(f"running alias at {args.corner} in {out / 'equal'} and {out / 'skewed'}", flush=True)
-    with ThreadPoolExecutor(2) as pool:
-        (equal, equal_delays), (skewed, skewed_delays) = pool.map(
-            lambda name: run_alias(out / name, args.corner), ["equal", "skewed"])
+        # Run both at once
+        print(f"running alias at {args.corner} in {out / 'equal'} and {out / 'skewed'}", flush=True)
+        with ThreadPoolExecutor(2) as pool:
+            (equal, equal_delays), (skewed, skewed_delays) = pool.map(
+                lambda name: run_alias(out / name, args.corner), ["equal", "skewed"])
 
     # Report the skew as simulated
     missing = [name for name in skews if f"{name}_late" not in equal_delays or f"{name}_late" not in skewed_delays]

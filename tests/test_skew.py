@@ -41,3 +41,15 @@ def test_missing_part_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(skew, "PARTS", ["no_such_folder"])
     with pytest.raises(FileNotFoundError):
         skew.prepare(tmp_path / "copy", {})
+
+
+def test_alias_log_is_read_and_a_failed_run_fails(tmp_path):
+    (tmp_path / "alias.log").write_text(
+        "alias tt: delay_bottom1a_late=9.4e-11, delay_bottoma_late=8.5e-11, rejection_db=60.427\n"
+        "row function_tt, met on the schematic: 60.4269 dB (at least 50) at tt\n")
+    rejection, delays = skew.read_alias(tmp_path)
+    assert rejection == pytest.approx(60.427)
+    assert delays == pytest.approx({"bottom1a_late": 94.0, "bottoma_late": 85.0})
+    (tmp_path / "alias.log").write_text("alias tt: ngspice: Error: timestep too small\n")
+    with pytest.raises(RuntimeError):
+        skew.read_alias(tmp_path)
