@@ -38,13 +38,13 @@ First round
    * - 5
      - A final value from samples 32 to 36 lets a slow tail pass; the start-up budget left out synchronisation and latency.
      - false pass
-     - Final value from samples 65 to 80, with 80 samples held; start-up budget 1 + 6 + 1 + 20 of 32 output periods.
+     - Final value from samples 45 to 52, with the step after sample 52; start-up budget 1 + 6 + 1 + 20 of 32 output periods. The window was 65 to 80 until the run of f195864 showed every corner within 0.01 %FS of that mean from sample 45 on; it moved earlier to save CPU time, so a tail slower than about 20 output periods is caught only in part.
      - tests/test_measure.py (tail of 20 output samples must fail); enable_settling at every corner.
    * - 6
      - Sampling-edge skew from flop and route delays is invisible in co-simulation; 100 ps on z^-3 leaves 50.5 dB.
      - misses function on silicon
      - Every tap samples through one identical NOR gate on the clock in the phase driver; the sequencer's outputs change half a period or a whole period before the sampling edge.
-     - The ``tap`` bench compares the charge every tap delivers against a sine at the alias frequency, so a tap that samples late shows as a phase difference (row tap_spread). Not run yet: the skew run with +/-50 ps on the tap phases and the model's skew term (pending row skew_run).
+     - The ``tap`` bench compares the charge every tap delivers against a sine at the alias frequency, so a tap that samples late shows as a phase difference (row tap_spread). ``make skew``: 60.4 dB with equal delays and 50.4 dB with +/-50 ps at tt. The model's skew term comes with the model (pending row skew_model_term).
    * - 7
      - The OTA current for tau = 2.2 ns with real loads exceeds the 1.5 mW design point.
      - margin on power_burst
@@ -53,7 +53,7 @@ First round
    * - 8
      - With about 730 MOSFETs at 1 to 2 CPU s a master cycle, the offset runs dominate CI.
      - margin on the 30 minute aim
-     - Offset bench of 24 output samples; the first typical run measures the real cost.
+     - Offset bench of 35 output samples, read from sample 32; the CPU time of every run is printed by CI.
      - CPU time of every bench, recorded in the README.
 
 Second round
@@ -86,13 +86,13 @@ Second round
    * - 4
      - The power-down current leaves out the sequencer, whose clock keeps running with en low.
      - false pass
-     - Not built yet. The sequencer is co-simulated, so its current is not in the run bench; clock gating and the flow's power report come with the flow.
+     - The phase driver's clock is gated with en. The co-simulated sequencer still sees the clock, so its current is not in the run bench; its own clock gating and the flow's power report come with the flow.
      - pending row ``decimator:sequencer_power_down``.
 
 Repairs after the first whole filter
 ------------------------------------
 
-The figures are from the sign-off run in a clean clone of commit f195864.
+Figures marked (f195864) are from the sign-off run in a clean clone of commit f195864; the others are from the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -106,18 +106,18 @@ The figures are from the sign-off run in a clean clone of commit f195864.
    * - 1
      - The alias tone leaked through the tap switches: 37.5 dB at tt.
      - misses function rows
-     - The track switch's channel charge pushed the floating plates below ground, so the plate switches leaked. Track gates open slowly, plate switches are 0.13 um long, track widths are matched in the tap bench. Alias rejection 58.6, 54.9 and 58.1 dB at tt, slow and fast.
-     - ``tap`` bench (row tap_spread, 1.86 % before and 0.084 % after at tt in the burst range; open at the other corners and in the monitoring range); function_tt and function.
+     - The track switch's channel charge pushed the floating plates below ground, so the plate switches leaked. Track gates open slowly, plate switches are 0.13 um long, track widths are matched in the tap bench. The same mechanism was later found in the coupling branches and the sample-and-hold at the fast corner, whose track gates now release slowly too (see row 10).
+     - ``tap`` bench (row tap_spread, 1.86 % before and 0.084 % after at tt in the burst range (f195864); open at the other corners and in the monitoring range); function_tt and function.
    * - 2
      - vcmx and vcmo were dividers that their switched loads pumped, up to 0.55 V at slow.
      - misses enable_settling
-     - Buffered references, 6 pF and 3 pF decoupling, plate switches at vcmx shortened. Enable settling now 0.19 to 0.81 %FS. The references still move by 10 to 67 mV after the release.
-     - ``bias`` bench (row reference_startup); run bench (row reference_error, open).
+     - Buffered references, 6 pF and 3 pF decoupling, plate switches at vcmx shortened. The references still move by 10 to 67 mV after the release.
+     - ``bias`` bench (row reference_startup); run bench (rows enable_settling and reference_error, the second open).
    * - 3
      - Every monitoring-range run stopped with a collapsed timestep.
      - no figure in that range
-     - The clock source dropped breakpoints at some rising edges, so the solver stepped across the edge. A guard source marks every edge. All six run-bench runs and all 20 monitoring-range offset samples complete.
-     - run and offset benches in the monitoring range.
+     - The clock source dropped breakpoints at some rising edges, so the solver stepped across the edge. A guard source marks every edge.
+     - run and offset benches in the monitoring range, every run completing.
    * - 4
      - The bench's next stage added its own switch charge to every sample.
      - dc_gain error near 0.18 dB
@@ -129,14 +129,14 @@ The figures are from the sign-off run in a clean clone of commit f195864.
      - The output short is driven by the complement of the flip line from the flip delay line, so it parks the outputs at vcmo whenever the flip is open. No device is added.
      - ``sample_hold`` bench, full-scale steps from a source like OA2's output, both ranges (rows sample_hold_parking, sample_hold_summing and sample_hold_error; the last is open at the fast corner in the monitoring range).
    * - 6
-     - The OTA bias lines floated with en low.
+     - The OTA bias lines floated with en low, and the clock kept running in power-down.
      - power-down current
-     - Pulled to vdd with en low. 77 nA at tt in the monitoring range. The clock still runs in power-down.
-     - run bench (row powerdown_current); ``bias`` bench; pending rows ``clock_power_down`` and ``sequencer_power_down``.
+     - Bias lines pulled to vdd with en low. The phase driver's clock passes a NAND with en. The run bench lets en fall after the step response and reads the current 20 to 30 periods later.
+     - run bench (row powerdown_current); ``bias`` bench; pending row ``sequencer_power_down`` for the co-simulated sequencer.
    * - 7
      - Switch classes outside the switch bench; CMFB phases overlap; OTA output stack margin negative.
      - headroom at slow
-     - The switch bench now covers the sample-and-hold and CMFB switches, and finds the CMFB switches at -139 mV at slow. Overlap and stack margin not mended.
+     - The switch bench covers the sample-and-hold and CMFB switches. CMFB switches with overdrive at every terminal, break-before-make CMFB phases and a new output stack are built and run on their own, but not merged, because OA1 in the drawn integrator must be redrawn with them.
      - ``switch`` bench (row switch_overdrive, open); pending rows ``cmfb_phase_overlap`` and ``crossing_hot_low_supply``.
    * - 8
      - Decks run by no row; a fault patch comment that claimed a false value.
@@ -146,5 +146,48 @@ The figures are from the sign-off run in a clean clone of commit f195864.
    * - 9
      - The whole CI took 414 CPU minutes.
      - CI on 2 cores
-     - 353 CPU minutes now, with every monitoring-range run completing. The levers tried are listed in signoff/pending.
+     - Shorter run bench (the step after output sample 52), one dump gate for copies that dump together, and the extracted integrator simulated with its fingers merged. The offset bench now reads later (row 11), which costs more.
      - .ci/run prints every bench's CPU minutes; pending row ``ci_cpu_budget``.
+
+Corners, mismatch and the drawn integrator
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - 10
+     - DC gain +0.56 dB (burst) and +0.94 dB (monitoring) at the fast corner (f195864).
+     - misses dc_gain
+     - Substitution runs put the loss in the coupling branches: the track switch's fast release displaced the floating plates and the hot plate switches leaked. Their track gates now fall over about a nanosecond (track_release).
+     - ``tap`` bench with both branches sampling a held level (row branch_gain); run bench at the fast corner (dc_gain).
+   * - 11
+     - The offset bench read samples 17 to 24, before the loop had settled.
+     - false pass
+     - It reads samples 32 to 35, where the settling row holds.
+     - offset bench (row offset); tests/test_benches.py.
+   * - 12
+     - Design-review finding 6: sampling-edge skew.
+     - misses function on silicon
+     - ``make skew`` runs the alias bench twice at tt with every tap's bottom line delayed, once with equal delays and once with +/-50 ps (as simulated -57 to +51 ps, fixed pattern). 60.4 dB with equal delays, 50.4 dB with skew. The model's skew term comes with the model.
+     - ``make skew``; pending row ``skew_model_term``.
+   * - 13
+     - The integrator is drawn: kit PCells, common-centroid D array with a dummy ring, common-centroid input pair.
+     - section 3 of the plan
+     - DRC clean, LVS match, pm_drawn 65.7 to 76.6 deg. Every whole-filter row runs on its extraction. A drawing slip (D dummies left without their plate ties) is caught by LVS.
+     - ``signoff run signoff/integrator_d.toml``; layout fault ``tests/faults/integrator_d_dummy_tie.patch``.
+   * - 14
+     - The extraction holds about 48 fF from each output to its summing node, in parallel with D.
+     - step error 0.72 %FS
+     - Open. D is about 3 % large, which moves the poles; the solver's charge equations give 0.80 %FS for it.
+     - run bench (row step); pending row ``d_wiring``.
+   * - 15
+     - Crossings of the ranges: every short bench at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V.
+     - headroom and leakage
+     - Run once with ``make crossings``. The misses there are listed in the README and signoff/pending.
+     - ``make crossings``; pending row ``crossing_runs``.

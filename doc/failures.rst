@@ -94,6 +94,8 @@ Open failures
 
 These are not mended yet and stand in signoff/pending, with the figures of the sign-off run in a clean clone of commit f195864.
 
+On the extracted integrator the burst-range step error reads 0.72 %FS at the typical and slow corners, against 0.08 to 0.11 %FS on the schematic, while the DC gain and the alias rejection hold. Magic finds about 48 fF of wiring between each output and its summing node, in parallel with D, which makes D about 3 % larger. A 3 % larger D in the charge equations of the solver gives 0.80 %FS of step error against the prototype, because AC/BD moves the poles, while the DC gain does not move since every X tap scales with 1/D as well. The layout is to draw D smaller by that wiring, or to keep the summing-node straps off the output plates.
+
 The references still move by 10 to 67 mV after the integrators' release, against a few mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge, together with the OTAs' common mode, which starts near 0.97 V at the slow corner and takes about 30 periods to come down.
 
 The CMFB switches on the OTA outputs (0.5/0.13 um) have too little overdrive over the output swing: -139 mV at the slow corner.

@@ -98,8 +98,16 @@ The integrator with OA1 and the D array is drawn by a script with the kit's PCel
 |---|---|
 | `make layout` | writes build/layout/integrator_d.gds |
 | `make drc` | runs the kit's KLayout DRC on it on one thread and fails on any violation |
+| `make extract` | extracts it with `signoff extract` and merges each device's fingers (rawtide/fingers.py) into build/extracted/integrator_d_fingers.spice, the netlist that the whole-filter benches simulate |
 | `make picture` | writes doc/integrator_d_layout.png from the GDS |
 | `signoff run signoff/integrator_d.toml` | DRC, LVS, extraction and the phase margin of OA1 inside the drawn integrator |
+
+Two longer runs are make targets outside CI:
+
+| Command | What it does |
+|---|---|
+| `make skew` | runs the alias bench at tt twice, with every tap's sampling edge delayed equally and with +/-50 ps of skew in a fixed pattern, and prints both rejections |
+| `make crossings` | runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V and prints their rows |
 
 ![integrator_d layout](doc/integrator_d_layout.png)
 
