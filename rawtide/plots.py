@@ -28,10 +28,11 @@ def burst_samples(folder, name, count):
 
 def step_plot(run_folder, out):
     period = prototype.BENCH_PERIOD[1]
-    samples, read_times, columns = burst_samples(run_folder, "run.txt", 120)
+    samples, read_times, columns = burst_samples(run_folder, "run.txt", post.RUN_SAMPLES)
     enable = measure.crossings(columns["time"], columns["en"], 0.6, rising=True)[0]
-    expected = measure.prototype_levels(read_times, enable + 240.5 * period, post.HALF_SCALE, -post.HALF_SCALE, period)
-    index = np.arange(1, 121)
+    step_time = enable + (3 * post.STEP_AFTER_SAMPLE + 0.5) * period
+    expected = measure.prototype_levels(read_times, step_time, post.HALF_SCALE, -post.HALF_SCALE, period)
+    index = np.arange(1, post.RUN_SAMPLES + 1)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(index, 1000 * samples, "o", markersize=3, label="transistors, tt, burst range")
     axis.plot(index, 1000 * expected, "-", linewidth=1, label="prototype")

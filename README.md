@@ -31,47 +31,73 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads; no block is drawn yet), from `signoff run signoff/decimator.toml` in a clean clone of commit f195864, the run that .ci/run makes. Rows that are not met stand in signoff/pending with their reasons.
+Every transistor figure below comes from `signoff run signoff/decimator.toml` on commit 9fde69b, the run that .ci/run makes. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Alias rejection, burst range (50 dB or more) | 58.6 dB | 54.9 dB | 58.1 dB | met |
-| DC gain, burst range (-0.31 to +0.29 dB) | -0.05 dB | -0.09 dB | +0.56 dB | not met at fast |
-| DC gain, monitoring range | +0.14 dB | -0.03 dB | +0.94 dB | not met at fast |
-| Step error, burst range, slow corner (1 %FS or less) | | 0.11 %FS | | met |
-| Enable settling from sample 32, burst range (1 %FS or less) | 0.39 %FS | 0.19 %FS | 0.58 %FS | met |
-| Enable settling, monitoring range | 0.47 %FS | 0.39 %FS | 0.81 %FS | met |
+| Alias rejection, burst range (50 dB or more) | 59.2 dB | 53.7 dB | 58.2 dB | met |
+| DC gain, burst range (-0.31 to +0.29 dB) | -0.07 dB | -0.12 dB | -0.06 dB | met |
+| DC gain, monitoring range | -0.06 dB | -0.05 dB | -0.01 dB | met |
+| Step error, burst range, slow corner (1 %FS or less) | | 0.72 %FS | | met |
+| Enable settling from sample 32, burst range (1 %FS or less) | 0.49 %FS | 0.34 %FS | 0.50 %FS | met |
+| Enable settling, monitoring range | 0.48 %FS | 0.45 %FS | 0.62 %FS | met |
 | OTA phase margin in the integrating phase (60 deg or more) | 76.2 deg | 75.8 deg | 72.8 deg | met |
 | OTA phase margin in the other phase (60 deg or more) | 64.8 deg | 64.7 deg | 60.8 deg | met |
 | CMFB phase margin (60 deg or more) | 84.4 deg | 83.9 deg | 89.5 deg | met |
-| Output offset, 20 mismatch samples, burst range (mean and 3 sigma within 20 mV) | -9.2 to +7.2 mV | | | met |
-| Output offset, monitoring range | -18.0 to +18.0 mV | | | met |
-| Supply power, burst range (2600 uW or less) | 1333 uW | | | met |
-| Supply power, monitoring range (100 uW or less) | 43.0 uW | | | met |
-| Power-down current, monitoring range, stretch (200 nA or less) | 77 nA | | | met |
-| Tap charge-gain spread at the alias frequency, the project's own row (0.1 % or less) | 0.084 % burst, 0.17 % monitoring | 0.90 %, 0.13 % | 0.34 %, 1.39 % | met at tt burst only |
-| Reference error after the reset, the project's own row (5 mV or less) | 31.5 mV burst, 12.4 mV monitoring | 66.8 mV, 9.8 mV | 20.0 mV, 20.6 mV | not met |
-| Reference start-up, the project's own row (18 periods or less) | 5.1 periods burst, 2.8 monitoring | 6.1, 2.8 | 5.0, 3.0 | met |
-| Switch overdrive, the project's own row (100 mV or more) | 28 mV | -139 mV | 201 mV | not met by the CMFB switches |
-| Planted fault (OTA output load drawn 4 um square) | caught by pm_hold | | | met |
+| Output offset, 20 mismatch samples, burst range (mean and 3 sigma within 20 mV) | -9.9 to +9.2 mV | | | met |
+| Output offset, monitoring range | -32.0 to +30.3 mV | | | not met |
+| Supply power, burst range (2600 uW or less) | 1345 uW | | | met |
+| Supply power, monitoring range (100 uW or less) | 43.3 uW | | | met |
+| Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 102 nA | | | met |
+| OA1's phase margin in the drawn integrator (60 deg or more), from `signoff run signoff/integrator_d.toml` | 68.4 deg burst, 72.0 monitoring | 68.2, 70.7 | 65.7, 76.6 | met |
 
-The model, the sequencer's own bench, the OpenROAD flow and the drawn integrator come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
+The project's own rows:
 
-The whole run took 45 minutes on 8 cores and 353 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
+| Row (limit) | tt | slow | fast | Status |
+|---|---|---|---|---|
+| Tap charge-gain spread at the alias frequency (0.1 % or less), burst and monitoring | 0.082 %, 0.100 % | 0.90 %, 0.028 % | 0.34 %, 1.40 % | not met |
+| Coupling branches' charge gain against the taps (1 % or less) | 0.47 %, 0.09 % | 0.56 %, 0.08 % | 0.48 %, 0.55 % | met |
+| Reference error after the reset (5 mV or less) | 36.5 mV, 12.7 mV | 66.9 mV, 9.7 mV | 19.4 mV, 20.1 mV | not met |
+| Reference start-up (18 periods or less) | 5.1, 2.8 periods | 6.1, 2.8 | 5.0, 3.0 | met |
+| Switch overdrive (100 mV or more) | 28 mV | -139 mV | 201 mV | not met by the CMFB switches |
+| Sample-and-hold outputs from vcmo with the flip open (100 mV or less) | 63 mV, 47 mV | 71 mV, 41 mV | 68 mV, 57 mV | met |
+| Sample-and-hold summing nodes from the rails (0 mV or more) | 98 mV, 77 mV | 127 mV, 101 mV | 73 mV, 47 mV | met |
+| Sample-and-hold held-sample error (3 mV or less) | 1.7 mV, 1.8 mV | 1.7 mV, 1.0 mV | 2.1 mV, 7.6 mV | not met at fast, monitoring |
+| OTA settling time constant (3.3 ns or less) | 1.73 ns | 1.44 ns | 1.64 ns | met |
+| OTA slew rate (60 V/us or more) | 64.7 V/us | 63.4 V/us | 62.0 V/us | met |
+| Retiming gate delay against its enable's arrival (5 ps or less) | 0 ps | 0 ps | 0 ps | met |
+| Planted faults: OTA output load drawn 4 um square; D dummies without their plate ties | caught by pm_hold; caught by LVS | | | met |
+
+The drawn integrator passes the kit's DRC and LVS (54 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS. Its layout is 335 x 81 um.
+
+The model, the sequencer's own bench and the OpenROAD flow come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
+
+Repairs of the CMFB switches, the CMFB phases and the OTA's output stack are built and run on the branch ota-repairs, and are not merged, because OA1 in the drawn integrator must be redrawn with them first.
+
+### Skew and crossings
+
+`make skew` (run once on commit fe7b3bd) delays every tap's sampling edge through a bench element in two copies of the filter. The alias rejection at tt is 60.4 dB with equal delays and 50.4 dB with +/-50 ps of skew (as simulated -57 to +51 ps, a fixed pattern of signs), so sampling-edge skew of that size takes up the whole margin over 50 dB.
+
+`make crossings` (run once on commit fe7b3bd) runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V. Every row holds there except switch_overdrive (54 mV and 19 mV, the CMFB switches), and in the monitoring range at ff, 105 C, 1.08 V tap_spread (3.55 %), branch_gain (1.13 %) and sample_hold_error (7.4 mV). The phase margins there are 73.1, 61.8 and 90.7 deg (ff, 1.08 V) and 76.0, 64.6 and 83.8 deg (ss, 1.32 V). Passives against transistors were not run.
+
+### CPU time
+
+The whole sign-off took 69 minutes on 8 cores and about 540 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| offset | 40 | 160.7 |
-| run | 6 | 119.6 |
-| alias | 3 | 60.5 |
-| tap | 6 | 6.0 |
-| bias | 6 | 2.9 |
-| stability | 6 | 1.6 |
+| offset | 40 | 279.3 |
+| run | 6 | 147.5 |
+| alias | 3 | 94.8 |
+| tap | 6 | 11.5 |
+| bias | 6 | 2.2 |
+| stability | 6 | 1.9 |
+| sample_hold | 6 | 1.1 |
+| ota_step | 3 | 0.4 |
+| phase_stage | 3 | 0.2 |
 | switch | 3 | under 0.1 |
 
-The fault's own rerun of the stability bench is counted only in the total of 353.0 CPU minutes.
-
-A whole-filter transient costs about 3 CPU seconds a master period in the burst range and 3.3 to 3.5 seconds in the monitoring range, with eight runs sharing the machine.
+The fault's own rerun of the stability bench and the drawn integrator's sign-off (under a minute) are not in this table. A whole-filter transient costs about 4 CPU seconds a master period on the extracted integrator, with eight runs sharing the machine.
 
 The step response of the burst range at the typical corner, with the prototype's (doc/step_response.png, from the tt run above):
 
