@@ -92,9 +92,11 @@ Magic writes one device a finger, so the extracted integrator held 173 MOSFETs w
 Open failures
 -------------
 
-These are not mended yet and stand in signoff/pending, with the figures of the sign-off run in a clean clone of commit f195864.
+These are not mended yet and stand in signoff/pending, with the figures of the sign-off run of commit 9fde69b.
 
 On the extracted integrator the burst-range step error reads 0.72 %FS at the typical and slow corners, against 0.08 to 0.11 %FS on the schematic, while the DC gain and the alias rejection hold. Magic finds about 48 fF of wiring between each output and its summing node, in parallel with D, which makes D about 3 % larger. A 3 % larger D in the charge equations of the solver gives 0.80 %FS of step error against the prototype, because AC/BD moves the poles, while the DC gain does not move since every X tap scales with 1/D as well. The layout is to draw D smaller by that wiring, or to keep the summing-node straps off the output plates.
+
+The output offset in the monitoring range reads mean -0.9 mV and sigma 10.4 mV over the 20 mismatch samples, so -32.0 to +30.3 mV against 20 mV, while the burst range reads -9.9 to +9.2 mV. The same records read at samples 17 to 24 give the same sigma, so the later window is not the cause, while the run of f195864 had about 6 mV. The changes since (the extracted integrator with each D unit its own device, the slow track release, the gated clock and the parked sample-and-hold outputs) have not been bisected. The monitoring range's half periods of 434 ns let mismatched leakage of the switches integrate, which the burst range does not see, so leakage is the first suspect.
 
 The references still move by 10 to 67 mV after the integrators' release, against a few mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge, together with the OTAs' common mode, which starts near 0.97 V at the slow corner and takes about 30 periods to come down.
 

@@ -82,7 +82,7 @@ Repairs of the CMFB switches, the CMFB phases and the OTA's output stack are bui
 
 ### CPU time
 
-The whole sign-off took 69 minutes on 8 cores and about 540 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
+The whole sign-off took 69 minutes on 8 cores and about 540 CPU minutes, over the budget of 240, while the skew and crossing runs shared the machine for part of it. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
