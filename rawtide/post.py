@@ -35,9 +35,11 @@ def run_figures(folder, fast, vdd):
     print(f"read {np.count_nonzero(np.isfinite(samples))} of {RUN_SAMPLES} output samples")
     enable = measure.crossings(columns["time"], columns["en"], vdd / 2, rising=True)[0]
     step_time = enable + (3 * STEP_AFTER_SAMPLE + 0.5) * period
-    final = measure.window_mean(samples, STEP_AFTER_SAMPLE - 7, STEP_AFTER_SAMPLE)
+    before, after = (STEP_AFTER_SAMPLE - 7, STEP_AFTER_SAMPLE), (RUN_SAMPLES - 15, RUN_SAMPLES)
+    final = measure.window_mean(samples, *before)
     settle = measure.settling_error(samples[:STEP_AFTER_SAMPLE], 32, final)
-    gain_db, step_error = measure.step_figures(samples, read_times, step_time, HALF_SCALE, -HALF_SCALE, period)
+    gain_db, step_error = measure.step_figures(samples, read_times, step_time, HALF_SCALE, -HALF_SCALE, period,
+                                               settled=(before, after), span=(before[0], RUN_SAMPLES))
     return {"gain_db": gain_db, "step_error_pct": step_error, "settle_error_pct": settle, "final_mv": 1000 * final}
 
 
