@@ -17,7 +17,7 @@ BASE_PS = 80
 SEED = 6
 
 # Every bottom line is delayed in both runs, so that the skewed run differs from the equal one only by the
-# skew. The edge is rebuilt after the RC with the slope of the phase driver's own edge.
+# skew. The edge is rebuilt after the RC, with a slope near that of the phase driver's own edge.
 LINE_DELAY = """
 * delayed copy of a sampling line
 .subckt line_delay line delayed vss rc=100p
