@@ -31,7 +31,7 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-Every transistor figure below comes from `signoff run signoff/decimator.toml` on commit 9fde69b, the run that .ci/run makes. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons.
+Every transistor figure below comes from `signoff run signoff/decimator.toml` on commit 9fde69b, the run that .ci/run makes; .ci/run in a clean clone of commit abacaab (the same circuits, benches and open items) gave the same figures. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
@@ -82,22 +82,22 @@ Repairs of the CMFB switches, the CMFB phases and the OTA's output stack are bui
 
 ### CPU time
 
-The whole sign-off took 69 minutes on 8 cores and about 540 CPU minutes, over the budget of 240, while the skew and crossing runs shared the machine for part of it. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
+.ci/run in the clean clone of abacaab took 61 minutes on 8 cores and 475 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| offset | 40 | 279.3 |
-| run | 6 | 147.5 |
-| alias | 3 | 94.8 |
-| tap | 6 | 11.5 |
-| bias | 6 | 2.2 |
-| stability | 6 | 1.9 |
-| sample_hold | 6 | 1.1 |
-| ota_step | 3 | 0.4 |
-| phase_stage | 3 | 0.2 |
+| offset | 40 | 270.0 |
+| run | 6 | 112.5 |
+| alias | 3 | 74.5 |
+| tap | 6 | 9.6 |
+| bias | 6 | 3.2 |
+| stability | 6 | 1.8 |
+| sample_hold | 6 | 0.8 |
+| ota_step | 3 | 0.3 |
+| phase_stage | 3 | 0.1 |
 | switch | 3 | under 0.1 |
 
-The fault's own rerun of the stability bench and the drawn integrator's sign-off (under a minute) are not in this table. A whole-filter transient costs about 4 CPU seconds a master period on the extracted integrator, with eight runs sharing the machine.
+The fault's own rerun of the stability bench, the drawn integrator's sign-off and the unit tests are counted only in the total of 475.2 CPU minutes. A whole-filter transient costs about 3.5 to 3.7 CPU seconds a master period on the extracted integrator, with eight runs sharing the machine.
 
 The step response of the burst range at the typical corner, with the prototype's (doc/step_response.png, from the tt run above):
 
