@@ -55,7 +55,7 @@ The project's own rows:
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Tap charge-gain spread at the alias frequency (0.1 % or less), burst and monitoring | 0.082 %, 0.100 % | 0.90 %, 0.028 % | 0.34 %, 1.40 % | not met |
+| Tap charge-gain spread at the alias frequency (0.1 % or less), burst and monitoring | 0.082 %, 0.1002 % | 0.90 %, 0.028 % | 0.34 %, 1.40 % | not met |
 | Coupling branches' charge gain against the taps (1 % or less) | 0.47 %, 0.09 % | 0.56 %, 0.08 % | 0.48 %, 0.55 % | met |
 | Reference error after the reset (5 mV or less) | 36.5 mV, 12.7 mV | 66.9 mV, 9.7 mV | 19.4 mV, 20.1 mV | not met |
 | Reference start-up (18 periods or less) | 5.1, 2.8 periods | 6.1, 2.8 | 5.0, 3.0 | met |
