@@ -21,7 +21,7 @@ def value(text):
 def merge(lines):
     """Lines of the netlist with the fingers of each MOSFET merged: one device for every model, gate, bulk,
     length and drain-source pair, with the widths, junction areas and perimeters summed and ng counting them."""
-    merged, order, out = {}, [], []
+    merged, out = {}, []
     for line in lines:
         fields = line.split()
         if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOSFETS:
@@ -35,7 +35,6 @@ def merge(lines):
         if key not in merged:
             merged[key] = {"name": name, "nodes": (drain, gate, source, bulk), "model": model,
                            "parameters": parameters, "sums": dict.fromkeys(SUMMED, 0.0), "count": 0}
-            order.append(key)
             out.append(key)
         device = merged[key]
 
@@ -59,7 +58,7 @@ def merge(lines):
         kept["ng"] = str(device["count"])
         fields = [device["name"], *device["nodes"], device["model"], *(f"{key}={kept[key]}" for key in kept)]
         text.append(" ".join(fields))
-    return text, len(order), sum(merged[key]["count"] for key in order)
+    return text, len(merged), sum(device["count"] for device in merged.values())
 
 
 def main(argv=None):

@@ -160,6 +160,11 @@ def alias_rejection_db(samples, alias_in, inband_in, alias_cycles=1, inband_cycl
     return 20 * math.log10((inband_out / inband_in) / max(alias_out / alias_in, 1e-12))
 
 
+def _check_charge_scale(capacitance, amplitude):
+    if not capacitance > 0 or not amplitude > 0:
+        raise ValueError(f"capacitance {capacitance} and amplitude {amplitude} must be positive")
+
+
 def tap_charge_gain(sample_times, charges, frequency, amplitude, capacitance):
     """Complex charge gain of one tap against a sine input: the fitted fundamental of the charges it delivered,
     over capacitance times the input amplitude, with its phase as seen at the nominal sampling instants.
@@ -170,8 +175,7 @@ def tap_charge_gain(sample_times, charges, frequency, amplitude, capacitance):
         raise ValueError(f"need at least 8 charges with their times, got {len(values)} and {len(times)}")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(times))):
         raise ValueError("the charges hold values that are not finite")
-    if not capacitance > 0 or not amplitude > 0:
-        raise ValueError(f"capacitance {capacitance} and amplitude {amplitude} must be positive")
+    _check_charge_scale(capacitance, amplitude)
     phase = 2 * np.pi * frequency * times
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
     if np.linalg.matrix_rank(basis) < 3:
@@ -190,8 +194,7 @@ def held_charge_gain(charges, amplitude, capacitance, tolerance=0.05):
     values = np.asarray(charges, dtype=float)
     if len(values) < 8 or not np.all(np.isfinite(values)):
         raise ValueError(f"need at least 8 finite charges, got {len(values)}")
-    if not capacitance > 0 or not amplitude > 0:
-        raise ValueError(f"capacitance {capacitance} and amplitude {amplitude} must be positive")
+    _check_charge_scale(capacitance, amplitude)
     mean = float(np.mean(values))
     if np.ptp(values) > tolerance * abs(mean):
         raise ValueError("the charges are not the same from one dump to the next")
