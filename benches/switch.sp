@@ -8,7 +8,8 @@ Switch overdrive and on-resistance
 .param w_input=0.17u l_input=1u
 .param w_bottom_plate=0.15u l_bottom_plate=0.13u
 .param w_hold=10u l_hold=0.5u
-.param w_cmfb=0.5u l_cmfb=0.13u
+.param w_cmfb_output=0.5u l_cmfb_output=1u
+.param w_cmfb_plate=0.3u l_cmfb_plate=0.25u
 .param w_summing=0.6u l_summing=0.5u
 .param w_branch=12u l_branch=0.6u
 .param w_reference=1.2u l_reference=0.5u
@@ -38,27 +39,29 @@ Xbranch_2 sweep probe w={w_branch} l={l_branch} vsig={0.35*vdd}
 Xbranch_3 sweep probe w={w_branch} l={l_branch} vsig={0.35*vdd+0.075}
 Xbranch_4 sweep probe w={w_branch} l={l_branch} vsig={0.35*vdd+0.15}
 
-* Place sample-and-hold and CMFB output probes across the same range
+* Place sample-and-hold and CMFB output switch probes across the same range
 Xhold_0 sweep probe w={w_hold} l={l_hold} vsig={0.35*vdd-0.15}
 Xhold_1 sweep probe w={w_hold} l={l_hold} vsig={0.35*vdd-0.075}
 Xhold_2 sweep probe w={w_hold} l={l_hold} vsig={0.35*vdd}
 Xhold_3 sweep probe w={w_hold} l={l_hold} vsig={0.35*vdd+0.075}
 Xhold_4 sweep probe w={w_hold} l={l_hold} vsig={0.35*vdd+0.15}
-Xcmfb_0 sweep probe w={w_cmfb} l={l_cmfb} vsig={0.35*vdd-0.15}
-Xcmfb_1 sweep probe w={w_cmfb} l={l_cmfb} vsig={0.35*vdd-0.075}
-Xcmfb_2 sweep probe w={w_cmfb} l={l_cmfb} vsig={0.35*vdd}
-Xcmfb_3 sweep probe w={w_cmfb} l={l_cmfb} vsig={0.35*vdd+0.075}
-Xcmfb_4 sweep probe w={w_cmfb} l={l_cmfb} vsig={0.35*vdd+0.15}
+Xcmfb_output_0 sweep probe w={w_cmfb_output} l={l_cmfb_output} vsig={0.35*vdd-0.15}
+Xcmfb_output_1 sweep probe w={w_cmfb_output} l={l_cmfb_output} vsig={0.35*vdd-0.075}
+Xcmfb_output_2 sweep probe w={w_cmfb_output} l={l_cmfb_output} vsig={0.35*vdd}
+Xcmfb_output_3 sweep probe w={w_cmfb_output} l={l_cmfb_output} vsig={0.35*vdd+0.075}
+Xcmfb_output_4 sweep probe w={w_cmfb_output} l={l_cmfb_output} vsig={0.35*vdd+0.15}
 
 * Place common-mode probes
+* The CMFB plate switches sit at vcmo, nbias or vcmfb, and vcmfb reaches 0.36 vdd at the slow corner, so they are probed at 0.37 vdd.
 Xbottom_plate_0 sweep probe w={w_bottom_plate} l={l_bottom_plate} vsig={0.25*vdd}
 Xsumming_0 sweep probe w={w_summing} l={l_summing} vsig={0.25*vdd}
 Xreference_0 sweep probe w={w_reference} l={l_reference} vsig={0.35*vdd}
+Xcmfb_plate_0 sweep probe w={w_cmfb_plate} l={l_cmfb_plate} vsig={0.37*vdd}
 
 .dc Vsweep 0 1.5 1m
 
 .control
-set tags = ( input_0 input_1 input_2 input_3 input_4 branch_0 branch_1 branch_2 branch_3 branch_4 hold_0 hold_1 hold_2 hold_3 hold_4 cmfb_0 cmfb_1 cmfb_2 cmfb_3 cmfb_4 bottom_plate_0 summing_0 reference_0 )
+set tags = ( input_0 input_1 input_2 input_3 input_4 branch_0 branch_1 branch_2 branch_3 branch_4 hold_0 hold_1 hold_2 hold_3 hold_4 cmfb_output_0 cmfb_output_1 cmfb_output_2 cmfb_output_3 cmfb_output_4 bottom_plate_0 summing_0 reference_0 cmfb_plate_0 )
 
 * Save drain current, source and size ratio of each probe
 save supply
@@ -121,11 +124,17 @@ let ron_kohm = vecmax(ron_list)
 let tau_ns = ron_kohm*0.6
 print overdrive_mv ron_kohm tau_ns
 
-echo class cmfb
-compose od_list values $&od_cmfb_0 $&od_cmfb_1 $&od_cmfb_2 $&od_cmfb_3 $&od_cmfb_4
-compose ron_list values $&ron_cmfb_0 $&ron_cmfb_1 $&ron_cmfb_2 $&ron_cmfb_3 $&ron_cmfb_4
+echo class cmfb_output
+compose od_list values $&od_cmfb_output_0 $&od_cmfb_output_1 $&od_cmfb_output_2 $&od_cmfb_output_3 $&od_cmfb_output_4
+compose ron_list values $&ron_cmfb_output_0 $&ron_cmfb_output_1 $&ron_cmfb_output_2 $&ron_cmfb_output_3 $&ron_cmfb_output_4
 let overdrive_mv = vecmin(od_list)
 let ron_kohm = vecmax(ron_list)
+let tau_ns = ron_kohm*0.05
+print overdrive_mv ron_kohm tau_ns
+
+echo class cmfb_plate
+let overdrive_mv = od_cmfb_plate_0
+let ron_kohm = ron_cmfb_plate_0
 let tau_ns = ron_kohm*0.05
 print overdrive_mv ron_kohm tau_ns
 

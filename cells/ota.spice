@@ -58,14 +58,20 @@ Xcc_p vcmfb outp cap_cmim w=8u l=8u
 Xcc_n vcmfb outn cap_cmim w=8u l=8u
 Xcs_p sp_top sp_bot cap_cmim w=5.8u l=5.8u
 Xcs_n sn_top sn_bot cap_cmim w=5.8u l=5.8u
-Xmn_s1_ref_p sp_top cmfb1 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xmn_s1_ref_n sn_top cmfb1 nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xmn_s1_cm_p sp_bot cmfb1 vcmo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xmn_s1_cm_n sn_bot cmfb1 vcmo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xmn_s2_fb_p sp_top cmfb2 vcmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xmn_s2_fb_n sn_top cmfb2 vcmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xmn_s2_out_p sp_bot cmfb2 outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xmn_s2_out_n sn_bot cmfb2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* Keep the output switches 1 um long, because at 0.13 um their threshold leaves no overdrive at vcmo + 0.15 V
+* in the cold. The plate-side switches see at most 0.37 vdd (vcmfb at the slow corner) and stay short to keep
+* their charge and their leakage off vcmfb.
+Xmn_s1_ref_p sp_top cmfb1 nbias vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xmn_s1_ref_n sn_top cmfb1 nbias vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xmn_s1_cm_p sp_bot cmfb1 vcmo vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xmn_s1_cm_n sn_bot cmfb1 vcmo vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xmn_s2_fb_p sp_top cmfb2 vcmfb vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xmn_s2_fb_n sn_top cmfb2 vcmfb vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* Slow the output switches' gate so that they open after s2_fb and their channel charge leaves through the outputs.
+* Without it their charge reached vcmfb and moved the output common mode by 11 mV at tt.
+Xr_out_gate cmfb2 cmfb2_slow vss rhigh w=0.5u l=3u b=0 $ about 8 kOhm
+Xmn_s2_out_p sp_bot cmfb2_slow outp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Xmn_s2_out_n sn_bot cmfb2_slow outn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * minimum output load
 Xcx_p outp vss cap_cmim w=16u l=16u $ about 0.39 pF, hold-phase phase margin
