@@ -140,6 +140,25 @@ XMP3 pullup window_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 + as=0.696p ad=0.696p ps=5.38u pd=5.38u
 .ends phase_end
 
+.subckt guard_gate clk window_n other g vdd vss
+
+* NOR of the clock, the active-low window and the other common-mode phase
+* The other phase arrives through a delay, so each gate rises only after the other has been low for that delay.
+XMN1 g clk vss vss sg13_lv_nmos w=1u l=0.13u
++ as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN2 g window_n vss vss sg13_lv_nmos w=1u l=0.13u
++ as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN3 g other vss vss sg13_lv_nmos w=1u l=0.13u
++ as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* 6 um for the three-high stack
+XMP1 g clk stack1 vdd sg13_lv_pmos w=6u l=0.13u
++ as=1.74p ad=0.9p ps=12.58u pd=6.3u
+XMP2 stack1 other stack2 vdd sg13_lv_pmos w=6u l=0.13u
++ as=0.9p ad=0.9p ps=6.3u pd=6.3u
+XMP3 stack2 window_n vdd vdd sg13_lv_pmos w=6u l=0.13u
++ as=0.9p ad=1.74p ps=6.3u pd=12.58u
+.ends guard_gate
+
 * Phase driver: sequencer bits p0 to p59 in, switch gates out
 * Switch phases arrive active low; the retiming masks (p46, p49, p52) and hold (p53) arrive active high.
 
@@ -237,6 +256,10 @@ Xreset1 p56 reset1 vdd vss invert
 Xreset2 p57 reset2 vdd vss invert
 
 * common-mode refresh in the high clock half, sharing in the low half, while the sequencer runs
-Xcmfb1 clkn p58 cmfb1 vdd vss sample_gate
-Xcmfb2 clk p59 cmfb2 vdd vss sample_gate
+* Each phase waits for the other through delay_short, because the OTAs open their output-side CMFB switches
+* through a slow gate edge, up to about 0.1 ns after cmfb2 falls.
+Xcmfb1 clkn p58 cmfb2_late cmfb1 vdd vss guard_gate
+Xcmfb2 clk p59 cmfb1_late cmfb2 vdd vss guard_gate
+Xcmfb1_late cmfb1 cmfb1_late vdd vss delay_short
+Xcmfb2_late cmfb2 cmfb2_late vdd vss delay_short
 .ends phase_driver
