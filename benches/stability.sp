@@ -160,6 +160,16 @@ foreach ib 20u 0.625u
     if ugf_cm > 0
       meas ac ph_cm find tcm_ph at=ugf_cm
       let pm = 180+ph_cm
+      * Wrap into (-180, 180], because cph starts on the other branch when a leak through an open CMFB switch
+      * at 105 C pulls the loop gain below 0 dB at 10 Hz.
+      repeat 3
+        if pm > 180
+          let pm = pm - 360
+        end
+        if pm <= -180
+          let pm = pm + 360
+        end
+      end
       let ugf = ugf_cm/1e6
       echo "case $c $range, common-mode crossover at $&ugf MHz"
       echo "pm_cm_deg = $&pm"

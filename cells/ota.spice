@@ -7,7 +7,7 @@ Xmp_tail tail ibias vdd vdd sg13_lv_pmos w=128u l=1u ng=32 as=25.12p ad=24.32p p
 Xmp_top_p cp ibias vdd vdd sg13_lv_pmos w=52u l=1u ng=13 as=10.28p ad=10.28p ps=61.14u pd=61.14u $ 65 uA per side sets the slew rate
 Xmp_top_n cn ibias vdd vdd sg13_lv_pmos w=52u l=1u ng=13 as=10.28p ad=10.28p ps=61.14u pd=61.14u
 Xmp_nbias nbias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
-Xmp_ncas ncas ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xmp_ncas ncas ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 1.25 uA keeps the target pair near weak inversion
 
 * input pair
 Xmp_inp fn inp tail tail sg13_lv_pmos w=100u l=0.5u ng=10 as=21p ad=19p ps=124.2u pd=103.8u $ 50 um2 for 1 mV offset sigma
@@ -18,38 +18,45 @@ Xmp_cas_p outp pcas cp vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.84p ad=3.04p ps=2
 Xmp_cas_n outn pcas cn vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u
 
 * NMOS cascodes
-Xmn_cas_p outp gcp fp vss sg13_lv_nmos w=40u l=0.5u ng=4 as=9.6p ad=7.6p ps=61.92u pd=41.52u
-Xmn_cas_n outn gcn fn vss sg13_lv_nmos w=40u l=0.5u ng=4 as=9.6p ad=7.6p ps=61.92u pd=41.52u
+Xmn_cas_p outp gcp fp vss sg13_lv_nmos w=80u l=0.3u ng=8 as=17.2p ad=15.2p ps=103.44u pd=83.04u $ low density, vdss near its floor at full swing
+Xmn_cas_n outn gcn fn vss sg13_lv_nmos w=80u l=0.3u ng=8 as=17.2p ad=15.2p ps=103.44u pd=83.04u
 
 * gain boost of the NMOS cascodes
 * The boost pairs have their wells on vdd, so body effect lifts their sources above the cascode gates.
 Xmp_bt_p btp ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 Xmp_bs_p gcp fp btp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmp_br_p bdp zrep btp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xmp_br_p bdp ync btp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 Xmn_bd_p bdp bdp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xmn_bm_p gcp bdp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xmp_bt_n btn ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 Xmp_bs_n gcn fn btn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmp_br_n bdn zrep btn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xmp_br_n bdn ync btn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 Xmn_bd_n bdn bdn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xmn_bm_n gcn bdn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* NMOS sinks, fixed and common-mode controlled halves
-Xmn_fix_p fp nbias vss vss sg13_lv_nmos w=100u l=2u ng=10 as=21p ad=19p ps=124.2u pd=103.8u $ wide for saturation at 0.23 V out
-Xmn_fix_n fn nbias vss vss sg13_lv_nmos w=100u l=2u ng=10 as=21p ad=19p ps=124.2u pd=103.8u
-Xmn_ctl_p fp vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10 as=21p ad=19p ps=124.2u pd=103.8u
-Xmn_ctl_n fn vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10 as=21p ad=19p ps=124.2u pd=103.8u
+* NMOS sinks, a fixed third and a common-mode controlled two thirds
+* The larger controlled part keeps vcmfb near nbias, and so the output common mode near vcmo, when the diode
+* replica is off by a few tens of percent in the monitoring range at 105 C.
+* L = 0.5 um has a higher threshold than longer channels, so the sinks can be wide for a low vdss in the burst
+* range and still need a positive gate voltage at 105 C in the monitoring range.
+Xmn_fix_p fp nbias vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=10.5p ad=9.5p ps=64.2u pd=53.8u
+Xmn_fix_n fn nbias vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=10.5p ad=9.5p ps=64.2u pd=53.8u
+Xmn_ctl_p fp vcmfb vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20p ad=19p ps=118u pd=107.6u
+Xmn_ctl_n fn vcmfb vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20p ad=19p ps=118u pd=107.6u
 
-* sink bias, wide-swing replica
-Xmn_rep_cas nbias ncas zrep vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
-Xmn_rep_sink zrep nbias vss vss sg13_lv_nmos w=13.3u l=2u ng=1 as=3.857p ad=3.857p ps=27.18u pd=27.18u $ same current density as the sinks
+* sink bias, diode replica
+* The replica is a plain diode because a cascoded replica needs nbias above the fold node, and nbias falls to
+* 40 mV in the monitoring range at 105 C. The common-mode loop takes up its small current error.
+Xmn_rep_sink nbias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ same density and finger as the sinks
 
-* NMOS cascode bias
-Xmn_nc_diode ncas ncas ync vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmn_nc_drop ync ncas vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ sets the replica drain, the fold-node target
+* fold-node target for the gain boost
+* Self-cascode of two 0.13 um devices, whose high threshold keeps them out of leakage at 105 C with 39 nA.
+* ync reads about 0.13 V in the monitoring range and 0.15 V in the burst range.
+Xmn_nc_diode ncas ncas ync vss sg13_lv_nmos w=17.6u l=0.13u ng=1 as=5.104p ad=5.104p ps=35.78u pd=35.78u $ about 15 times nc_drop
+Xmn_nc_drop ync ncas vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 
 * PMOS cascode bias
-Xmn_pc_sink pcas nbias vss vss sg13_lv_nmos w=6.65u l=2u ng=1 as=1.928p ad=1.928p ps=13.88u pd=13.88u
+Xmn_pc_sink pcas nbias vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1 as=1.914p ad=1.914p ps=13.78u pd=13.78u $ 6.6 uA lifts the top-source drain in the monitoring range
 Xmp_pc_diode pcas pcas ypc vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 Xmp_pc_drop ypc pcas vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ sets the top-source drain voltage
 
