@@ -46,7 +46,7 @@ Xmn_ctl_n fn vcmfb vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20p ad=19p ps=118
 
 * sink bias, diode replica
 * The replica is a plain diode because a cascoded replica needs nbias above the fold node, and nbias falls to
-* 40 mV in the monitoring range at 105 C. The common-mode loop takes up its small current error.
+* 50 mV in the monitoring range at 105 C. The common-mode loop takes up its current error.
 Xmn_rep_sink nbias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ same density and finger as the sinks
 
 * fold-node target for the gain boost
@@ -76,7 +76,7 @@ Xmn_s2_fb_p sp_top cmfb2 vcmfb vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad
 Xmn_s2_fb_n sn_top cmfb2 vcmfb vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * Slow the output switches' gate so that they open after s2_fb and their channel charge leaves through the outputs.
 * Without it their charge reached vcmfb and moved the output common mode by 11 mV at tt.
-Xr_out_gate cmfb2 cmfb2_slow vss rhigh w=0.5u l=3u b=0 $ about 8 kOhm
+Xr_out_gate cmfb2 cmfb2_slow vss rhigh w=0.5u l=9u b=0 $ about 25 kOhm
 Xmn_s2_out_p sp_bot cmfb2_slow outp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xmn_s2_out_n sn_bot cmfb2_slow outn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 

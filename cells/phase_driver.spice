@@ -256,10 +256,12 @@ Xreset1 p56 reset1 vdd vss invert
 Xreset2 p57 reset2 vdd vss invert
 
 * common-mode refresh in the high clock half, sharing in the low half, while the sequencer runs
-* Each phase waits for the other through delay_short, because the OTAs open their output-side CMFB switches
-* through a slow gate edge, up to about 0.1 ns after cmfb2 falls.
+* Each phase waits for the other through two delay_short stages, because the OTAs open their output-side CMFB
+* switches through a slow gate edge, up to about 0.3 ns after cmfb2 falls at the fast corner.
 Xcmfb1 clkn p58 cmfb2_late cmfb1 vdd vss guard_gate
 Xcmfb2 clk p59 cmfb1_late cmfb2 vdd vss guard_gate
-Xcmfb1_late cmfb1 cmfb1_late vdd vss delay_short
-Xcmfb2_late cmfb2 cmfb2_late vdd vss delay_short
+Xcmfb1_wait cmfb1 cmfb1_wait vdd vss delay_short
+Xcmfb1_late cmfb1_wait cmfb1_late vdd vss delay_short
+Xcmfb2_wait cmfb2 cmfb2_wait vdd vss delay_short
+Xcmfb2_late cmfb2_wait cmfb2_late vdd vss delay_short
 .ends phase_driver
