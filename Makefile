@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 
-.PHONY: all setup build capacitors test signoff demo clean
+.PHONY: all setup build capacitors test signoff demo crossing clean
 
 all: build
 
@@ -38,6 +38,10 @@ demo: setup build
 	signoff sim $(CONFIG) run --corner tt --at fast=1
 	signoff sim $(CONFIG) alias --corner tt
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
+
+# OTA stability and output stack with fast transistors at 105 C and the lowest supply
+crossing:
+	signoff sim $(CONFIG) stability --corner fast --at vdd=1.08
 
 clean:
 	rm -rf build

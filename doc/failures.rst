@@ -70,6 +70,36 @@ Solver and sequencer settings that did not hold
 
 KLU saved about 6 % on a whole-filter run but made the bias bench sixty times slower in the burst range, with a fifth of its timepoints rejected, so the benches use the default solver. A sequencer output delay of 200 ps instead of 1 ns stopped alias runs with "time reversal in Icarus Shim VPI" after rejected timesteps, so the co-simulation keeps 1 ns.
 
+CMFB switches without overdrive
+-------------------------------
+
+The eight CMFB switches of the OTA were NMOS devices of 0.5/0.13 um, and on the outputs they reached -139 mV of overdrive at the slow corner and 28 mV at tt at vcmo + 0.15 V. At 0.13 um the threshold of sg13_lv_nmos is 0.15 to 0.25 V higher than at 1 um. The output switches (s2_out) are now 0.5/1 um (121 mV at slow), and the plate switches (s1_ref, s1_cm, s2_fb) are 0.3/0.25 um, probed at 0.37 vdd because vcmfb reaches 0.36 vdd at the slow corner (139 mV). Transmission gates were not used, since a PMOS with its well on vdd has negative overdrive over the whole signal range at the slow corner.
+
+Output common mode moved by the CMFB output switches
+----------------------------------------------------
+
+With the 1 um output switches, the output common mode of a single OTA switching at 40.5 MHz sat 14.7 mV above vcmo at tt, against 3.8 mV before. The output switches opened before s2_fb, so the part of their channel charge left on the floating plate reached vcmfb through Cs. Their gate now comes from cmfb2 through a 25 kOhm rhigh resistor, so they open after s2_fb. With the final OTA the offset reads 1.8 mV at the fast corner and 6.0 mV at tt, of which about 7 mV at tt is the replica offset described below. An 8 kOhm resistor left 13.9 mV at the fast corner.
+
+Common-mode phases overlapping
+------------------------------
+
+cmfb2 rose at each falling clock edge one inverter delay before cmfb1 fell, because cmfb1 was gated by the inverted clock. Each phase now comes from a three-input NOR (guard_gate) whose third input is the other phase through two delay_short stages. One stage was not enough once the output switches had their slowed gate, which stayed above 0.4 vdd for 87 ps after cmfb1 rose at the fast corner. The cmfb_phase bench loads both phases with three OTAs and reads the least gap, counted to the slowed gate, as 81 ps at the fast corner, 253 ps at tt and 498 ps at the slow corner. Between the driver outputs the gaps are 306, 410 and 616 ps.
+
+Fold node in triode in the monitoring range
+-------------------------------------------
+
+At full-scale swing the NMOS sink sat at 32 to 51 mV in the monitoring range (margin -45 to -105 mV), and the OTA gain fell to 37 dB at the fast corner. The replica cascode set the fold node from a stack whose drop scaled with the 32:1 bias current, and at 105 C the sink gate voltage (about 50 mV) lies below any usable fold-node target, so a cascoded replica cannot hold its own drain there. The sink replica is now a plain diode, and the gain-boost amplifiers take their target from a self-cascode of two 0.13 um devices (ync), whose high threshold keeps them out of subthreshold leakage at 105 C with 39 nA. The sinks are 0.5 um long with 300 squares a side and the cascodes 80/0.3 um, so both sit near the floor of their vdss. The stability bench reads 0.5 to 3.0 mV of margin in the burst range and 18 to 24 mV in the monitoring range at tt and the slow corner, and 64.7 dB of gain in the monitoring range at the fast corner.
+
+Diode replica moving the output common mode
+-------------------------------------------
+
+The switched-capacitor CMFB holds the output common mode at vcmo plus the difference between vcmfb and nbias. With the diode replica below its saturation voltage at 105 C in the monitoring range, the sinks at nbias carried too much current, and an operating point with the controlled half at its needed gate voltage had vcmfb 40 mV below nbias. The fixed part of each sink is now a third and the controlled part two thirds, which brings this to 26 mV. The other cases read -1 to +12 mV.
+
+Common-mode phase margin read as -276 degrees
+---------------------------------------------
+
+With the plate switches at 0.25 to 0.3 um, the stability bench gave -276 to -279 degrees of common-mode phase margin in the monitoring range at the fast corner. The open s1_ref leaks enough at 105 C to tie vcmfb to nbias in the static bench, so the common-mode loop gain is below 0 dB at 10 Hz and cph starts on the other branch. With the final sizes the loop crosses 0 dB at 1.8 to 4.2 MHz with 82 to 84 degrees of margin. The bench now wraps the margin into (-180, 180].
+
 Open failures
 -------------
 
@@ -79,4 +109,4 @@ At the fast corner (ff, 1.32 V, 105 C) the DC gain reads +0.56 dB in the burst r
 
 The references still move by 10 to 67 mV after the integrators' release, against a few mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge, together with the OTAs' common mode, which starts near 0.97 V at the slow corner and takes about 30 periods to come down.
 
-The CMFB switches on the OTA outputs (0.5/0.13 um) have too little overdrive over the output swing: -139 mV at the slow corner.
+At full-scale swing the OTA output stack has -17 mV of margin in the monitoring range at the fast corner, where the fold-node target (0.12 V) sits below the sink's vdss of 0.138 V, and the diode replica moves the output common mode by -26 mV there. With fast transistors at 1.08 V and 105 C the margin is -75 mV in the burst range and -35 mV in the monitoring range (-82 and -106 mV before), and the PMOS stack reads -54 mV in the burst range there (+26 mV before), because the raised top-source drain that mends the monitoring range squeezes the PMOS cascode when hot at the lowest supply. Two stacked NMOS devices cannot be saturated there, because vdss of sg13_lv_nmos does not fall below about 4.2 kT/q (0.135 V at 105 C), so the stack needs at least 0.27 V against a low output peak of 0.228 V.
