@@ -78,7 +78,7 @@ The eight CMFB switches of the OTA were NMOS devices of 0.5/0.13 um, and on the 
 Output common mode moved by the CMFB output switches
 ----------------------------------------------------
 
-With the 1 um output switches, the output common mode of a single OTA switching at 40.5 MHz sat 14.7 mV above vcmo at tt, against 3.8 mV before. The output switches opened before s2_fb, so the part of their channel charge left on the floating plate reached vcmfb through Cs. Their gate now comes from cmfb2 through a 25 kOhm rhigh resistor, so they open after s2_fb. With the final OTA the offset reads 1.8 mV at the fast corner and 6.0 mV at tt, of which about 7 mV at tt is the replica offset described below. An 8 kOhm resistor left 13.9 mV at the fast corner.
+With the 1 um output switches, the output common mode of a single OTA switching at 40.5 MHz sat 14.7 mV above vcmo at tt, against 3.8 mV before. The output switches opened before s2_fb, so the part of their channel charge left on the floating plate reached vcmfb through Cs. Their gate now comes from cmfb2 through a 25 kOhm rhigh resistor, so they open after s2_fb. With the final OTA the offset reads 1.8 mV at the fast corner, 6.0 mV at tt and 11.7 mV at the slow corner, and most of it at tt and slow is the replica offset described below (7 and 12 mV in an operating point). An 8 kOhm resistor left 13.9 mV at the fast corner.
 
 Common-mode phases overlapping
 ------------------------------
