@@ -12,10 +12,10 @@ Vcmo vcmo 0 {0.35*vdd}
 Vclock clock_source 0 PULSE(0 {vdd} 2n 100p 100p {period/2-100p} {period})
 Rclock clock_source clk 50
 
-* Hold every sequencer bit idle except the two common-mode windows
+* Hold en high and every sequencer bit idle except the two common-mode windows
 Vidle idle 0 {vdd}
 Vlow low 0 0
-Xdriver vdd 0 clk idle idle idle idle idle idle idle
+Xdriver vdd 0 clk idle idle idle idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle
@@ -25,7 +25,7 @@ Xdriver vdd 0 clk idle idle idle idle idle idle idle
 + top3a bottom3b top3b bottom4a top4a bottom4b top4b bottom5a top5a bottom5b
 + top5b bottom5c top5c bottom6a top6a bottom6b top6b bottom6c top6c dump_single
 + dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c ybottoma ytopa ydumpa ybottomb ytopb
-+ ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack shflip
++ ydumpb abottom atop adump cbottom ctop cdump shbottom shtrack shshort shflip
 + hold damp damplate clear reset1 reset2 cmfb1 cmfb2 phase_driver
 
 * Load both phases with the three OTAs, each in a closed loop
