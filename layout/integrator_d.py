@@ -21,45 +21,50 @@ DEVICES = {
     "mp_top_p": ("pmos", 52, 1, 13, "cp", "ibias", "vdd"),
     "mp_top_n": ("pmos", 52, 1, 13, "cn", "ibias", "vdd"),
     "mp_nbias": ("pmos", 8, 1, 2, "nbias", "ibias", "vdd"),
-    "mp_ncas": ("pmos", 4, 1, 1, "ncas", "ibias", "vdd"),
+    "mp_ncas": ("pmos", 1, 1, 1, "ncas", "ibias", "vdd"),
     "mp_inp": ("pmos", 100, 0.5, 10, "fn", "sumn", "tail"),
     "mp_inn": ("pmos", 100, 0.5, 10, "fp", "sump", "tail"),
     "mp_cas_p": ("pmos", 16, 0.5, 4, "outp", "pcas", "cp"),
     "mp_cas_n": ("pmos", 16, 0.5, 4, "outn", "pcas", "cn"),
-    "mn_cas_p": ("nmos", 40, 0.5, 4, "outp", "gcp", "fp"),
-    "mn_cas_n": ("nmos", 40, 0.5, 4, "outn", "gcn", "fn"),
+    "mn_cas_p": ("nmos", 80, 0.3, 8, "outp", "gcp", "fp"),
+    "mn_cas_n": ("nmos", 80, 0.3, 8, "outn", "gcn", "fn"),
     "mp_bt_p": ("pmos", 4, 1, 1, "btp", "ibias", "vdd"),
     "mp_bs_p": ("pmos", 2, 0.5, 1, "gcp", "fp", "btp"),
-    "mp_br_p": ("pmos", 2, 0.5, 1, "bdp", "zrep", "btp"),
+    "mp_br_p": ("pmos", 2, 0.5, 1, "bdp", "ync", "btp"),
     "mn_bd_p": ("nmos", 1, 1, 1, "bdp", "bdp", "vss"),
     "mn_bm_p": ("nmos", 1, 1, 1, "gcp", "bdp", "vss"),
     "mp_bt_n": ("pmos", 4, 1, 1, "btn", "ibias", "vdd"),
     "mp_bs_n": ("pmos", 2, 0.5, 1, "gcn", "fn", "btn"),
-    "mp_br_n": ("pmos", 2, 0.5, 1, "bdn", "zrep", "btn"),
+    "mp_br_n": ("pmos", 2, 0.5, 1, "bdn", "ync", "btn"),
     "mn_bd_n": ("nmos", 1, 1, 1, "bdn", "bdn", "vss"),
     "mn_bm_n": ("nmos", 1, 1, 1, "gcn", "bdn", "vss"),
-    "mn_fix_p": ("nmos", 100, 2, 10, "fp", "nbias", "vss"),
-    "mn_fix_n": ("nmos", 100, 2, 10, "fn", "nbias", "vss"),
-    "mn_ctl_p": ("nmos", 100, 2, 10, "fp", "vcmfb", "vss"),
-    "mn_ctl_n": ("nmos", 100, 2, 10, "fn", "vcmfb", "vss"),
-    "mn_rep_cas": ("nmos", 5, 0.5, 1, "nbias", "ncas", "zrep"),
-    "mn_rep_sink": ("nmos", 13.3, 2, 1, "zrep", "nbias", "vss"),
-    "mn_nc_diode": ("nmos", 2, 0.5, 1, "ncas", "ncas", "ync"),
-    "mn_nc_drop": ("nmos", 1, 2, 1, "ync", "ncas", "vss"),
-    "mn_pc_sink": ("nmos", 6.65, 2, 1, "pcas", "nbias", "vss"),
+    "mn_fix_p": ("nmos", 50, 0.5, 10, "fp", "nbias", "vss"),
+    "mn_fix_n": ("nmos", 50, 0.5, 10, "fn", "nbias", "vss"),
+    "mn_ctl_p": ("nmos", 100, 0.5, 20, "fp", "vcmfb", "vss"),
+    "mn_ctl_n": ("nmos", 100, 0.5, 20, "fn", "vcmfb", "vss"),
+    "mn_rep_sink": ("nmos", 10, 0.5, 2, "nbias", "nbias", "vss"),
+    "mn_nc_diode": ("nmos", 17.6, 0.13, 1, "ncas", "ncas", "ync"),
+    "mn_nc_drop": ("nmos", 1.2, 0.13, 1, "ync", "ncas", "vss"),
+    "mn_pc_sink": ("nmos", 6.6, 0.5, 1, "pcas", "nbias", "vss"),
     "mp_pc_diode": ("pmos", 2, 0.5, 1, "pcas", "pcas", "ypc"),
     "mp_pc_drop": ("pmos", 1, 2, 1, "ypc", "pcas", "vdd"),
-    "mn_s1_ref_p": ("nmos", 0.5, 0.13, 1, "sp_top", "cmfb1", "nbias"),
-    "mn_s1_ref_n": ("nmos", 0.5, 0.13, 1, "sn_top", "cmfb1", "nbias"),
-    "mn_s1_cm_p": ("nmos", 0.5, 0.13, 1, "sp_bot", "cmfb1", "vcmo"),
-    "mn_s1_cm_n": ("nmos", 0.5, 0.13, 1, "sn_bot", "cmfb1", "vcmo"),
-    "mn_s2_fb_p": ("nmos", 0.5, 0.13, 1, "sp_top", "cmfb2", "vcmfb"),
-    "mn_s2_fb_n": ("nmos", 0.5, 0.13, 1, "sn_top", "cmfb2", "vcmfb"),
-    "mn_s2_out_p": ("nmos", 0.5, 0.13, 1, "sp_bot", "cmfb2", "outp"),
-    "mn_s2_out_n": ("nmos", 0.5, 0.13, 1, "sn_bot", "cmfb2", "outn"),
+    "mn_s1_ref_p": ("nmos", 0.3, 0.25, 1, "sp_top", "cmfb1", "nbias"),
+    "mn_s1_ref_n": ("nmos", 0.3, 0.25, 1, "sn_top", "cmfb1", "nbias"),
+    "mn_s1_cm_p": ("nmos", 0.3, 0.25, 1, "sp_bot", "cmfb1", "vcmo"),
+    "mn_s1_cm_n": ("nmos", 0.3, 0.25, 1, "sn_bot", "cmfb1", "vcmo"),
+    "mn_s2_fb_p": ("nmos", 0.3, 0.25, 1, "sp_top", "cmfb2", "vcmfb"),
+    "mn_s2_fb_n": ("nmos", 0.3, 0.25, 1, "sn_top", "cmfb2", "vcmfb"),
+    "mn_s2_out_p": ("nmos", 0.5, 1, 1, "sp_bot", "cmfb2_slow", "outp"),
+    "mn_s2_out_n": ("nmos", 0.5, 1, 1, "sn_bot", "cmfb2_slow", "outn"),
     "mn_reset_p": ("nmos", 0.6, 0.5, 1, "sump", "reset", "vcmx"),
     "mn_reset_n": ("nmos", 0.6, 0.5, 1, "sumn", "reset", "vcmx"),
     "mn_short": ("nmos", 12, 0.6, 3, "outp", "reset", "outn"),
+}
+
+# OTA resistor, straight rhigh
+# name: w (um), l (um), first end, second end
+RESISTORS = {
+    "r_out_gate": (0.5, 9, "cmfb2", "cmfb2_slow"),
 }
 
 # OTA capacitors
@@ -78,9 +83,9 @@ D_COLUMNS = "pnnppnnppnnp"
 D_ROWS = 10
 
 # row order, mirrored about the middle where devices are matched
-NMOS_ROW = ["mn_rep_cas", "mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
+NMOS_ROW = ["mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
             "mn_bd_p", "mn_bm_p", "mn_ctl_p", "mn_fix_p", "mn_cas_p", "mn_cas_n", "mn_fix_n", "mn_ctl_n", "mn_bm_n", "mn_bd_n",
-            "mn_s1_ref_p", "mn_s1_ref_n", "mn_s1_cm_p", "mn_s1_cm_n", "mn_s2_fb_p", "mn_s2_fb_n", "mn_s2_out_p", "mn_s2_out_n",
+            "mn_s1_ref_p", "mn_s1_ref_n", "mn_s1_cm_p", "mn_s1_cm_n", "mn_s2_fb_p", "mn_s2_fb_n", "r_out_gate", "mn_s2_out_p", "mn_s2_out_n",
             "mn_reset_p", "mn_reset_n", "mn_short"]
 PMOS_ROW = ["mp_ncas", "mp_nbias", "mp_diode", "mp_pc_diode", "mp_pc_drop", "mp_bt_p", "mp_bs_p", "mp_br_p",
             "mp_top_p", "mp_cas_p", "mp_cas_n", "mp_top_n", "mp_br_n", "mp_bs_n", "mp_bt_n", "mp_tail"]
@@ -163,14 +168,30 @@ def transistor(name, model, w, l, fingers):
     rect(cell, "m1", left_end, -0.65, right_end, -0.35)
 
     # join the drains on Metal2 across the middle
+    # A finger under 0.5 um gets a wider drain pad, since the narrow one is under the least Metal1 area.
+    pad = 0.145 if finger >= 0.5 else 0.2
     for left, right in stripes[1::2]:
         x = (left + right) / 2
-        rect(cell, "m1", x - 0.145, finger / 2 - 0.145, x + 0.145, finger / 2 + 0.145)
+        rect(cell, "m1", x - pad, finger / 2 - 0.145, x + pad, finger / 2 + 0.145)
         square(cell, "via1", x, finger / 2, 0.19)
     rect(cell, "m2", left_end, finger / 2 - 0.15, right_end, finger / 2 + 0.15)
 
     points = {"s": (RISERS["s"], -0.5, 1), "d": (RISERS["d"], finger / 2, 2), "g": (RISERS["g"], finger + 0.45, 1)}
     return cell, slot, finger, points
+
+
+def resistor(name, w, l):
+    """A straight rhigh in a slot of its own, its lower end carried sideways on Metal1 to a riser of its own."""
+    device = pcell("rhigh", w=f"{w:g}u", l=f"{l:g}u", b=0)
+    outline = device.dbbox()
+    lift = -outline.bottom
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0.5, lift)))
+    low, *_, high = sorted(boxes(device, "m1"), key=lambda pad: pad[1])
+    rect(cell, "m1", 0.5 + low[0], lift + low[1], RISERS["g"] + 0.2, lift + low[3])
+    points = {"a": (0.5 + (high[0] + high[2]) / 2, lift + (high[1] + high[3]) / 2, 1),
+              "b": (RISERS["g"], lift + (low[1] + low[3]) / 2, 1)}
+    return cell, max(outline.width() + 1.0, SLOT_MIN), outline.height(), points
 
 
 class Router:
@@ -219,11 +240,17 @@ for net in ["vdd", "outp", "sump", "vss", "sumn", "outn", "vcmx"]:
 x = SLOT_MIN
 deepest = 0.0
 for name in NMOS_ROW:
-    model, w, l, fingers, drain, gate, source = DEVICES[name]
-    cell, slot, finger, points = transistor(name, model, w, l, fingers)
+    if name in RESISTORS:
+        w, l, *nets = RESISTORS[name]
+        cell, slot, finger, points = resistor(name, w, l)
+        terminals = "ab"
+    else:
+        model, w, l, fingers, *nets = DEVICES[name]
+        cell, slot, finger, points = transistor(name, model, w, l, fingers)
+        terminals = "dgs"
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, -finger)))
     deepest = max(deepest, finger)
-    for terminal, net in zip("dgs", (drain, gate, source)):
+    for terminal, net in zip(terminals, nets):
         px, py, level = points[terminal]
         router.tap(net, x + px, py - finger, level)
     x += slot
@@ -281,6 +308,9 @@ for model, w, l, fingers, *nets in DEVICES.values():
     for net in nets:
         router.trunk(net)
 for side, *nets in CAPACITORS.values():
+    for net in nets:
+        router.trunk(net)
+for w, l, *nets in RESISTORS.values():
     for net in nets:
         router.trunk(net)
 channel_bottom = 1.6
