@@ -78,8 +78,8 @@ CAPACITORS = {
     "cx_n": (16, "outn", "vss"),
 }
 
-# D array arrangement, p for XDp and n for XDn columns
-D_COLUMNS = "pnnppnnppnnp"
+# D array arrangement, p for XDp and n for XDn columns, alternating so that few columns of one side are neighbours
+D_COLUMNS = "pnpnpnnpnpnp"
 D_ROWS = 10
 
 # row order, mirrored about the middle where devices are matched
@@ -233,8 +233,6 @@ class Router:
 
 
 router = Router()
-for net in ["vdd", "outp", "sump", "vss", "sumn", "outn", "vcmx"]:
-    router.trunk(net)
 
 # place the NMOS row with its active tops at y = 0, after a slot for the tie riser
 x = SLOT_MIN
@@ -300,10 +298,13 @@ for pair in (("cx_p", "cx_n"), ("cc_p", "cc_n"), ("cs_p", "cs_n")):
 caps_end = x
 
 # leave room for the D array's risers
-PITCH_X, PITCH_Y = 6.0, 5.5
+# The rows are 7 um apart, not 5.5, and the middle pair of columns 7 um further apart, since the top-plate
+# straps and the neighbouring columns then add about 2 fF less between an output and its summing node.
+PITCH_X, PITCH_Y = 6.0, 7.0
+MIDDLE_GAP = 7.0
 d_left = caps_end + 10.0
 
-# size the channel for one trunk a net
+# give every net a trunk
 for model, w, l, fingers, *nets in DEVICES.values():
     for net in nets:
         router.trunk(net)
@@ -313,6 +314,15 @@ for side, *nets in CAPACITORS.values():
 for w, l, *nets in RESISTORS.values():
     for net in nets:
         router.trunk(net)
+
+# put the outputs at the bottom of the channel and the summing nodes in its middle
+# Trunks even two pitches apart couple by about 4 fF over the channel, and any coupling between an output
+# and its summing node adds to D.
+others = [net for net in router.nets if net not in ("outp", "outn", "sump", "sumn")]
+middle = len(others) // 2
+router.nets = ["outp", "outn"] + others[:middle] + ["sumn", "sump"] + others[middle:]
+
+# size the channel and set the PMOS rows above it
 channel_bottom = 1.6
 channel_top = channel_bottom + TRUNK_PITCH * (len(router.nets) - 1) + 0.2
 pmos_bottom = channel_top + 1.6
@@ -352,16 +362,24 @@ for name, x, sense in cap_sites:
 
 
 def d_unit(column, row):
-    return d_left + column * PITCH_X, d_bottom + row * PITCH_Y
+    gap = MIDDLE_GAP if column >= columns // 2 else 0.0
+    return d_left + column * PITCH_X + gap, d_bottom + row * PITCH_Y
 
 
-# draw the D array inside a ring of dummy units
+# D array geometry, with the output buses on Metal4 under grounded Metal5 bands
 columns = len(D_COLUMNS) + 2
 rows = D_ROWS + 2
 d_bottom = channel_middle - (rows * PITCH_Y) / 2
-unit = pcell("cmim", w="4u", l="4u")
 array_top = d_bottom + (rows - 1) * PITCH_Y + 4.0
-bus = {"outp": d_bottom - 4.6, "outn": array_top + 4.6, "sumn": d_bottom - 7.0, "sump": array_top + 7.0}
+d_right = d_unit(columns - 1, 0)[0] + 4.0
+fractions = {"p": d_right + 6.0, "n": d_right + 14.0}
+ring_left, ring_right = d_left - 3.8, fractions["n"] + D_FRACTION[0] + 2.0
+bus = {"outp": d_bottom - 2.0, "outn": array_top + 2.0, "sumn": d_bottom - 7.0, "sump": array_top + 7.0}
+risers = {"outp": d_left - 5.0, "outn": d_left - 5.0, "sump": d_left - 8.0, "sumn": d_left - 8.0}
+shield_x = d_left - 6.5
+
+# draw the D array inside a ring of dummy units
+unit = pcell("cmim", w="4u", l="4u")
 for column in range(columns):
     side = D_COLUMNS[column - 1] if 0 < column <= len(D_COLUMNS) else None
     for row in range(rows):
@@ -385,23 +403,25 @@ for column in range(columns):
         else:
             square(top, "tv2", x + 2.0, y + 2.0, 0.9)
     x, _ = d_unit(column, 0)
-    # join a column's bottom plates and run them to their bus
-    low = d_bottom - 0.6 - 3.2
-    high = array_top + 0.6 + 3.2
-    if side == "p" or column == 0:
-        low = bus["outp"] - 0.5
-    if side == "n" or column == columns - 1:
-        high = bus["outn"] + 0.5
-    rect(top, "m5", x - 0.6, low, x + 4.6, high)
-    # join a column's top plates on TopMetal2 and run them to their bus
+    if side is None:
+        rect(top, "m5", x - 0.6, d_bottom, x + 4.6, array_top)
+        continue
+
+    # join a column's bottom plates along its left edge, away from the top-plate strap
+    first, last = d_unit(column, 1)[1], d_unit(column, rows - 2)[1]
+    rect(top, "m5", x - 0.6, first - 0.6, x - 0.1, last + 4.6)
+
+    # take the bottom plates under the dummy row to their bus, and the top plates on TopMetal2 to theirs
     if side == "p":
-        rect(top, "tm2", x + 1.0, d_bottom + PITCH_Y, x + 3.0, bus["sump"] + 1.25)
-    elif side == "n":
-        rect(top, "tm2", x + 1.0, bus["sumn"] - 1.25, x + 3.0, d_bottom + (rows - 1) * PITCH_Y)
+        stack(top, x - 0.35, first - 0.35, 4, 5)
+        rect(top, "m4", x - 0.6, bus["outp"], x - 0.1, first - 0.15)
+        rect(top, "tm2", x + 1.0, first + 1.0, x + 3.0, bus["sump"] + 1.25)
+    else:
+        stack(top, x - 0.35, last + 4.35, 4, 5)
+        rect(top, "m4", x - 0.6, last + 4.15, x - 0.1, bus["outn"])
+        rect(top, "tm2", x + 1.0, bus["sumn"] - 1.25, x + 3.0, last + 3.0)
 
 # add the fraction cells right of the array
-right = d_left + columns * PITCH_X + 2.0
-fractions = {"p": right + 2.0, "n": right + 10.0}
 fraction = pcell("cmim", w=f"{D_FRACTION[0]:g}u", l=f"{D_FRACTION[1]:g}u")
 for side, x in fractions.items():
     y = channel_middle - D_FRACTION[1] / 2
@@ -409,18 +429,32 @@ for side, x in fractions.items():
     centre = x + D_FRACTION[0] / 2
     square(top, "tv2", centre, y + D_FRACTION[1] / 2, 0.9)
     if side == "p":
-        rect(top, "m5", x - 0.6, bus["outp"] - 0.5, x + D_FRACTION[0] + 0.6, y)
+        stack(top, x - 0.35, y - 0.35, 4, 5)
+        rect(top, "m4", x - 0.6, bus["outp"], x - 0.1, y - 0.15)
         rect(top, "tm2", centre - 1.0, y + D_FRACTION[1] / 2 - 1.0, centre + 1.0, bus["sump"] + 1.25)
     else:
-        rect(top, "m5", x - 0.6, y + D_FRACTION[1], x + D_FRACTION[0] + 0.6, bus["outn"] + 0.5)
+        stack(top, x - 0.35, y + D_FRACTION[1] + 0.35, 4, 5)
+        rect(top, "m4", x - 0.6, y + D_FRACTION[1] + 0.15, x - 0.1, bus["outn"])
         rect(top, "tm2", centre - 1.0, bus["sumn"] - 1.25, centre + 1.0, y + D_FRACTION[1] / 2 + 1.0)
 
+# ground the dummy ring, with bands that cover the output buses where the top-plate straps cross them
+# Keep the summing-node straps and buses off Metal5 and Metal4 of the outputs, because every femtofarad
+# between an output and its summing node adds to D.
+rect(top, "m5", ring_left, d_bottom - 4.0, ring_right, d_bottom + 4.6)
+rect(top, "m5", ring_left, array_top - 4.6, ring_right, array_top + 4.0)
+
+# run a grounded line between the output and summing-node risers, tied to the ring
+rect(top, "m5", shield_x - 0.3, d_bottom - 4.0, shield_x + 0.3, array_top + 4.0)
+rect(top, "m5", shield_x - 0.3, d_bottom - 4.0, ring_left, d_bottom - 3.2)
+rect(top, "m5", shield_x - 0.3, array_top + 3.2, ring_left, array_top + 4.0)
+router.tap("vss", shield_x, channel_middle, 5)
+
 # bring the buses down to the channel
-risers = {"outn": d_left - 4.5, "outp": d_left - 6.0, "sump": d_left - 7.5, "sumn": d_left - 9.0}
-far = {"outp": fractions["p"] + D_FRACTION[0] + 0.6, "outn": fractions["n"] + D_FRACTION[0] + 0.6,
+far = {"outp": fractions["p"], "outn": fractions["n"],
        "sump": fractions["p"] + D_FRACTION[0] / 2 + 1.0, "sumn": fractions["n"] + D_FRACTION[0] / 2 + 1.0}
 for net in ("outp", "outn"):
-    rect(top, "m5", risers[net] - 0.3, bus[net] - 0.5, far[net], bus[net] + 0.5)
+    rect(top, "m4", risers[net] - 0.3, bus[net] - 0.5, far[net], bus[net] + 0.5)
+    stack(top, risers[net], bus[net], 4, 5)
     router.tap(net, risers[net], bus[net], 5)
 for net in ("sump", "sumn"):
     rect(top, "tm2", risers[net] - 1.0, bus[net] - 1.25, far[net], bus[net] + 1.25)
