@@ -298,8 +298,8 @@ for pair in (("cx_p", "cx_n"), ("cc_p", "cc_n"), ("cs_p", "cs_n")):
 caps_end = x
 
 # leave room for the D array's risers
-# The rows are 7 um apart, not 5.5, and the middle pair of columns 7 um further apart, since the top-plate
-# straps and the neighbouring columns then add about 2 fF less between an output and its summing node.
+# The rows are 7 um apart and the middle pair of columns 7 um further apart, because the top-plate straps
+# and the neighbouring columns then add about 2 fF less from an output to its summing node.
 PITCH_X, PITCH_Y = 6.0, 7.0
 MIDDLE_GAP = 7.0
 d_left = caps_end + 10.0
@@ -402,6 +402,8 @@ for column in range(columns):
             square(top, "tv1", x + 2.0, edge + outward * 1.8, 0.42)
         else:
             square(top, "tv2", x + 2.0, y + 2.0, 0.9)
+
+    # join a side column of dummies into the ring
     x, _ = d_unit(column, 0)
     if side is None:
         rect(top, "m5", x - 0.6, d_bottom, x + 4.6, array_top)
