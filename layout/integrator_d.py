@@ -21,45 +21,50 @@ DEVICES = {
     "mp_top_p": ("pmos", 52, 1, 13, "cp", "ibias", "vdd"),
     "mp_top_n": ("pmos", 52, 1, 13, "cn", "ibias", "vdd"),
     "mp_nbias": ("pmos", 8, 1, 2, "nbias", "ibias", "vdd"),
-    "mp_ncas": ("pmos", 4, 1, 1, "ncas", "ibias", "vdd"),
+    "mp_ncas": ("pmos", 1, 1, 1, "ncas", "ibias", "vdd"),
     "mp_inp": ("pmos", 100, 0.5, 10, "fn", "sumn", "tail"),
     "mp_inn": ("pmos", 100, 0.5, 10, "fp", "sump", "tail"),
     "mp_cas_p": ("pmos", 16, 0.5, 4, "outp", "pcas", "cp"),
     "mp_cas_n": ("pmos", 16, 0.5, 4, "outn", "pcas", "cn"),
-    "mn_cas_p": ("nmos", 40, 0.5, 4, "outp", "gcp", "fp"),
-    "mn_cas_n": ("nmos", 40, 0.5, 4, "outn", "gcn", "fn"),
+    "mn_cas_p": ("nmos", 80, 0.3, 8, "outp", "gcp", "fp"),
+    "mn_cas_n": ("nmos", 80, 0.3, 8, "outn", "gcn", "fn"),
     "mp_bt_p": ("pmos", 4, 1, 1, "btp", "ibias", "vdd"),
     "mp_bs_p": ("pmos", 2, 0.5, 1, "gcp", "fp", "btp"),
-    "mp_br_p": ("pmos", 2, 0.5, 1, "bdp", "zrep", "btp"),
+    "mp_br_p": ("pmos", 2, 0.5, 1, "bdp", "ync", "btp"),
     "mn_bd_p": ("nmos", 1, 1, 1, "bdp", "bdp", "vss"),
     "mn_bm_p": ("nmos", 1, 1, 1, "gcp", "bdp", "vss"),
     "mp_bt_n": ("pmos", 4, 1, 1, "btn", "ibias", "vdd"),
     "mp_bs_n": ("pmos", 2, 0.5, 1, "gcn", "fn", "btn"),
-    "mp_br_n": ("pmos", 2, 0.5, 1, "bdn", "zrep", "btn"),
+    "mp_br_n": ("pmos", 2, 0.5, 1, "bdn", "ync", "btn"),
     "mn_bd_n": ("nmos", 1, 1, 1, "bdn", "bdn", "vss"),
     "mn_bm_n": ("nmos", 1, 1, 1, "gcn", "bdn", "vss"),
-    "mn_fix_p": ("nmos", 100, 2, 10, "fp", "nbias", "vss"),
-    "mn_fix_n": ("nmos", 100, 2, 10, "fn", "nbias", "vss"),
-    "mn_ctl_p": ("nmos", 100, 2, 10, "fp", "vcmfb", "vss"),
-    "mn_ctl_n": ("nmos", 100, 2, 10, "fn", "vcmfb", "vss"),
-    "mn_rep_cas": ("nmos", 5, 0.5, 1, "nbias", "ncas", "zrep"),
-    "mn_rep_sink": ("nmos", 13.3, 2, 1, "zrep", "nbias", "vss"),
-    "mn_nc_diode": ("nmos", 2, 0.5, 1, "ncas", "ncas", "ync"),
-    "mn_nc_drop": ("nmos", 1, 2, 1, "ync", "ncas", "vss"),
-    "mn_pc_sink": ("nmos", 6.65, 2, 1, "pcas", "nbias", "vss"),
+    "mn_fix_p": ("nmos", 50, 0.5, 10, "fp", "nbias", "vss"),
+    "mn_fix_n": ("nmos", 50, 0.5, 10, "fn", "nbias", "vss"),
+    "mn_ctl_p": ("nmos", 100, 0.5, 20, "fp", "vcmfb", "vss"),
+    "mn_ctl_n": ("nmos", 100, 0.5, 20, "fn", "vcmfb", "vss"),
+    "mn_rep_sink": ("nmos", 10, 0.5, 2, "nbias", "nbias", "vss"),
+    "mn_nc_diode": ("nmos", 17.6, 0.13, 1, "ncas", "ncas", "ync"),
+    "mn_nc_drop": ("nmos", 1.2, 0.13, 1, "ync", "ncas", "vss"),
+    "mn_pc_sink": ("nmos", 6.6, 0.5, 1, "pcas", "nbias", "vss"),
     "mp_pc_diode": ("pmos", 2, 0.5, 1, "pcas", "pcas", "ypc"),
     "mp_pc_drop": ("pmos", 1, 2, 1, "ypc", "pcas", "vdd"),
-    "mn_s1_ref_p": ("nmos", 0.5, 0.13, 1, "sp_top", "cmfb1", "nbias"),
-    "mn_s1_ref_n": ("nmos", 0.5, 0.13, 1, "sn_top", "cmfb1", "nbias"),
-    "mn_s1_cm_p": ("nmos", 0.5, 0.13, 1, "sp_bot", "cmfb1", "vcmo"),
-    "mn_s1_cm_n": ("nmos", 0.5, 0.13, 1, "sn_bot", "cmfb1", "vcmo"),
-    "mn_s2_fb_p": ("nmos", 0.5, 0.13, 1, "sp_top", "cmfb2", "vcmfb"),
-    "mn_s2_fb_n": ("nmos", 0.5, 0.13, 1, "sn_top", "cmfb2", "vcmfb"),
-    "mn_s2_out_p": ("nmos", 0.5, 0.13, 1, "sp_bot", "cmfb2", "outp"),
-    "mn_s2_out_n": ("nmos", 0.5, 0.13, 1, "sn_bot", "cmfb2", "outn"),
+    "mn_s1_ref_p": ("nmos", 0.3, 0.25, 1, "sp_top", "cmfb1", "nbias"),
+    "mn_s1_ref_n": ("nmos", 0.3, 0.25, 1, "sn_top", "cmfb1", "nbias"),
+    "mn_s1_cm_p": ("nmos", 0.3, 0.25, 1, "sp_bot", "cmfb1", "vcmo"),
+    "mn_s1_cm_n": ("nmos", 0.3, 0.25, 1, "sn_bot", "cmfb1", "vcmo"),
+    "mn_s2_fb_p": ("nmos", 0.3, 0.25, 1, "sp_top", "cmfb2", "vcmfb"),
+    "mn_s2_fb_n": ("nmos", 0.3, 0.25, 1, "sn_top", "cmfb2", "vcmfb"),
+    "mn_s2_out_p": ("nmos", 0.5, 1, 1, "sp_bot", "cmfb2_slow", "outp"),
+    "mn_s2_out_n": ("nmos", 0.5, 1, 1, "sn_bot", "cmfb2_slow", "outn"),
     "mn_reset_p": ("nmos", 0.6, 0.5, 1, "sump", "reset", "vcmx"),
     "mn_reset_n": ("nmos", 0.6, 0.5, 1, "sumn", "reset", "vcmx"),
     "mn_short": ("nmos", 12, 0.6, 3, "outp", "reset", "outn"),
+}
+
+# OTA resistor, straight rhigh
+# name: w (um), l (um), first end, second end
+RESISTORS = {
+    "r_out_gate": (0.5, 9, "cmfb2", "cmfb2_slow"),
 }
 
 # OTA capacitors
@@ -73,14 +78,14 @@ CAPACITORS = {
     "cx_n": (16, "outn", "vss"),
 }
 
-# D array arrangement, p for XDp and n for XDn columns
-D_COLUMNS = "pnnppnnppnnp"
+# D array arrangement, p for XDp and n for XDn columns, alternating so that few columns of one side are neighbours
+D_COLUMNS = "pnpnpnnpnpnp"
 D_ROWS = 10
 
 # row order, mirrored about the middle where devices are matched
-NMOS_ROW = ["mn_rep_cas", "mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
+NMOS_ROW = ["mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
             "mn_bd_p", "mn_bm_p", "mn_ctl_p", "mn_fix_p", "mn_cas_p", "mn_cas_n", "mn_fix_n", "mn_ctl_n", "mn_bm_n", "mn_bd_n",
-            "mn_s1_ref_p", "mn_s1_ref_n", "mn_s1_cm_p", "mn_s1_cm_n", "mn_s2_fb_p", "mn_s2_fb_n", "mn_s2_out_p", "mn_s2_out_n",
+            "mn_s1_ref_p", "mn_s1_ref_n", "mn_s1_cm_p", "mn_s1_cm_n", "mn_s2_fb_p", "mn_s2_fb_n", "r_out_gate", "mn_s2_out_p", "mn_s2_out_n",
             "mn_reset_p", "mn_reset_n", "mn_short"]
 PMOS_ROW = ["mp_ncas", "mp_nbias", "mp_diode", "mp_pc_diode", "mp_pc_drop", "mp_bt_p", "mp_bs_p", "mp_br_p",
             "mp_top_p", "mp_cas_p", "mp_cas_n", "mp_top_n", "mp_br_n", "mp_bs_n", "mp_bt_n", "mp_tail"]
@@ -163,14 +168,30 @@ def transistor(name, model, w, l, fingers):
     rect(cell, "m1", left_end, -0.65, right_end, -0.35)
 
     # join the drains on Metal2 across the middle
+    # A finger under 0.5 um gets a wider drain pad, since the narrow one is under the least Metal1 area.
+    pad = 0.145 if finger >= 0.5 else 0.2
     for left, right in stripes[1::2]:
         x = (left + right) / 2
-        rect(cell, "m1", x - 0.145, finger / 2 - 0.145, x + 0.145, finger / 2 + 0.145)
+        rect(cell, "m1", x - pad, finger / 2 - 0.145, x + pad, finger / 2 + 0.145)
         square(cell, "via1", x, finger / 2, 0.19)
     rect(cell, "m2", left_end, finger / 2 - 0.15, right_end, finger / 2 + 0.15)
 
     points = {"s": (RISERS["s"], -0.5, 1), "d": (RISERS["d"], finger / 2, 2), "g": (RISERS["g"], finger + 0.45, 1)}
     return cell, slot, finger, points
+
+
+def resistor(name, w, l):
+    """A straight rhigh in a slot of its own, its lower end carried sideways on Metal1 to a riser of its own."""
+    device = pcell("rhigh", w=f"{w:g}u", l=f"{l:g}u", b=0)
+    outline = device.dbbox()
+    lift = -outline.bottom
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0.5, lift)))
+    low, *_, high = sorted(boxes(device, "m1"), key=lambda pad: pad[1])
+    rect(cell, "m1", 0.5 + low[0], lift + low[1], RISERS["g"] + 0.2, lift + low[3])
+    points = {"a": (0.5 + (high[0] + high[2]) / 2, lift + (high[1] + high[3]) / 2, 1),
+              "b": (RISERS["g"], lift + (low[1] + low[3]) / 2, 1)}
+    return cell, max(outline.width() + 1.0, SLOT_MIN), outline.height(), points
 
 
 class Router:
@@ -212,18 +233,22 @@ class Router:
 
 
 router = Router()
-for net in ["vdd", "outp", "sump", "vss", "sumn", "outn", "vcmx"]:
-    router.trunk(net)
 
 # place the NMOS row with its active tops at y = 0, after a slot for the tie riser
 x = SLOT_MIN
 deepest = 0.0
 for name in NMOS_ROW:
-    model, w, l, fingers, drain, gate, source = DEVICES[name]
-    cell, slot, finger, points = transistor(name, model, w, l, fingers)
+    if name in RESISTORS:
+        w, l, *nets = RESISTORS[name]
+        cell, slot, finger, points = resistor(name, w, l)
+        terminals = "ab"
+    else:
+        model, w, l, fingers, *nets = DEVICES[name]
+        cell, slot, finger, points = transistor(name, model, w, l, fingers)
+        terminals = "dgs"
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, -finger)))
     deepest = max(deepest, finger)
-    for terminal, net in zip("dgs", (drain, gate, source)):
+    for terminal, net in zip(terminals, nets):
         px, py, level = points[terminal]
         router.tap(net, x + px, py - finger, level)
     x += slot
@@ -273,16 +298,31 @@ for pair in (("cx_p", "cx_n"), ("cc_p", "cc_n"), ("cs_p", "cs_n")):
 caps_end = x
 
 # leave room for the D array's risers
-PITCH_X, PITCH_Y = 6.0, 5.5
+# The rows are 7 um apart and the middle pair of columns 7 um further apart, because the top-plate straps
+# and the neighbouring columns then add about 2 fF less from an output to its summing node.
+PITCH_X, PITCH_Y = 6.0, 7.0
+MIDDLE_GAP = 7.0
 d_left = caps_end + 10.0
 
-# size the channel for one trunk a net
+# give every net a trunk
 for model, w, l, fingers, *nets in DEVICES.values():
     for net in nets:
         router.trunk(net)
 for side, *nets in CAPACITORS.values():
     for net in nets:
         router.trunk(net)
+for w, l, *nets in RESISTORS.values():
+    for net in nets:
+        router.trunk(net)
+
+# put the outputs at the bottom of the channel and the summing nodes in its middle
+# Trunks even two pitches apart couple by about 4 fF over the channel, and any coupling between an output
+# and its summing node adds to D.
+others = [net for net in router.nets if net not in ("outp", "outn", "sump", "sumn")]
+middle = len(others) // 2
+router.nets = ["outp", "outn"] + others[:middle] + ["sumn", "sump"] + others[middle:]
+
+# size the channel and set the PMOS rows above it
 channel_bottom = 1.6
 channel_top = channel_bottom + TRUNK_PITCH * (len(router.nets) - 1) + 0.2
 pmos_bottom = channel_top + 1.6
@@ -322,16 +362,24 @@ for name, x, sense in cap_sites:
 
 
 def d_unit(column, row):
-    return d_left + column * PITCH_X, d_bottom + row * PITCH_Y
+    gap = MIDDLE_GAP if column >= columns // 2 else 0.0
+    return d_left + column * PITCH_X + gap, d_bottom + row * PITCH_Y
 
 
-# draw the D array inside a ring of dummy units
+# D array geometry, with the output buses on Metal4 under grounded Metal5 bands
 columns = len(D_COLUMNS) + 2
 rows = D_ROWS + 2
 d_bottom = channel_middle - (rows * PITCH_Y) / 2
-unit = pcell("cmim", w="4u", l="4u")
 array_top = d_bottom + (rows - 1) * PITCH_Y + 4.0
-bus = {"outp": d_bottom - 4.6, "outn": array_top + 4.6, "sumn": d_bottom - 7.0, "sump": array_top + 7.0}
+d_right = d_unit(columns - 1, 0)[0] + 4.0
+fractions = {"p": d_right + 6.0, "n": d_right + 14.0}
+ring_left, ring_right = d_left - 3.8, fractions["n"] + D_FRACTION[0] + 2.0
+bus = {"outp": d_bottom - 2.0, "outn": array_top + 2.0, "sumn": d_bottom - 7.0, "sump": array_top + 7.0}
+risers = {"outp": d_left - 5.0, "outn": d_left - 5.0, "sump": d_left - 8.0, "sumn": d_left - 8.0}
+shield_x = d_left - 6.5
+
+# draw the D array inside a ring of dummy units
+unit = pcell("cmim", w="4u", l="4u")
 for column in range(columns):
     side = D_COLUMNS[column - 1] if 0 < column <= len(D_COLUMNS) else None
     for row in range(rows):
@@ -354,24 +402,28 @@ for column in range(columns):
             square(top, "tv1", x + 2.0, edge + outward * 1.8, 0.42)
         else:
             square(top, "tv2", x + 2.0, y + 2.0, 0.9)
+
+    # join a side column of dummies into the ring
     x, _ = d_unit(column, 0)
-    # join a column's bottom plates and run them to their bus
-    low = d_bottom - 0.6 - 3.2
-    high = array_top + 0.6 + 3.2
-    if side == "p" or column == 0:
-        low = bus["outp"] - 0.5
-    if side == "n" or column == columns - 1:
-        high = bus["outn"] + 0.5
-    rect(top, "m5", x - 0.6, low, x + 4.6, high)
-    # join a column's top plates on TopMetal2 and run them to their bus
+    if side is None:
+        rect(top, "m5", x - 0.6, d_bottom, x + 4.6, array_top)
+        continue
+
+    # join a column's bottom plates along its left edge, away from the top-plate strap
+    first, last = d_unit(column, 1)[1], d_unit(column, rows - 2)[1]
+    rect(top, "m5", x - 0.6, first - 0.6, x - 0.1, last + 4.6)
+
+    # take the bottom plates under the dummy row to their bus, and the top plates on TopMetal2 to theirs
     if side == "p":
-        rect(top, "tm2", x + 1.0, d_bottom + PITCH_Y, x + 3.0, bus["sump"] + 1.25)
-    elif side == "n":
-        rect(top, "tm2", x + 1.0, bus["sumn"] - 1.25, x + 3.0, d_bottom + (rows - 1) * PITCH_Y)
+        stack(top, x - 0.35, first - 0.35, 4, 5)
+        rect(top, "m4", x - 0.6, bus["outp"], x - 0.1, first - 0.15)
+        rect(top, "tm2", x + 1.0, first + 1.0, x + 3.0, bus["sump"] + 1.25)
+    else:
+        stack(top, x - 0.35, last + 4.35, 4, 5)
+        rect(top, "m4", x - 0.6, last + 4.15, x - 0.1, bus["outn"])
+        rect(top, "tm2", x + 1.0, bus["sumn"] - 1.25, x + 3.0, last + 3.0)
 
 # add the fraction cells right of the array
-right = d_left + columns * PITCH_X + 2.0
-fractions = {"p": right + 2.0, "n": right + 10.0}
 fraction = pcell("cmim", w=f"{D_FRACTION[0]:g}u", l=f"{D_FRACTION[1]:g}u")
 for side, x in fractions.items():
     y = channel_middle - D_FRACTION[1] / 2
@@ -379,18 +431,32 @@ for side, x in fractions.items():
     centre = x + D_FRACTION[0] / 2
     square(top, "tv2", centre, y + D_FRACTION[1] / 2, 0.9)
     if side == "p":
-        rect(top, "m5", x - 0.6, bus["outp"] - 0.5, x + D_FRACTION[0] + 0.6, y)
+        stack(top, x - 0.35, y - 0.35, 4, 5)
+        rect(top, "m4", x - 0.6, bus["outp"], x - 0.1, y - 0.15)
         rect(top, "tm2", centre - 1.0, y + D_FRACTION[1] / 2 - 1.0, centre + 1.0, bus["sump"] + 1.25)
     else:
-        rect(top, "m5", x - 0.6, y + D_FRACTION[1], x + D_FRACTION[0] + 0.6, bus["outn"] + 0.5)
+        stack(top, x - 0.35, y + D_FRACTION[1] + 0.35, 4, 5)
+        rect(top, "m4", x - 0.6, y + D_FRACTION[1] + 0.15, x - 0.1, bus["outn"])
         rect(top, "tm2", centre - 1.0, bus["sumn"] - 1.25, centre + 1.0, y + D_FRACTION[1] / 2 + 1.0)
 
+# ground the dummy ring, with bands that cover the output buses where the top-plate straps cross them
+# Keep the summing-node straps and buses off Metal5 and Metal4 of the outputs, because every femtofarad
+# between an output and its summing node adds to D.
+rect(top, "m5", ring_left, d_bottom - 4.0, ring_right, d_bottom + 4.6)
+rect(top, "m5", ring_left, array_top - 4.6, ring_right, array_top + 4.0)
+
+# run a grounded line between the output and summing-node risers, tied to the ring
+rect(top, "m5", shield_x - 0.3, d_bottom - 4.0, shield_x + 0.3, array_top + 4.0)
+rect(top, "m5", shield_x - 0.3, d_bottom - 4.0, ring_left, d_bottom - 3.2)
+rect(top, "m5", shield_x - 0.3, array_top + 3.2, ring_left, array_top + 4.0)
+router.tap("vss", shield_x, channel_middle, 5)
+
 # bring the buses down to the channel
-risers = {"outn": d_left - 4.5, "outp": d_left - 6.0, "sump": d_left - 7.5, "sumn": d_left - 9.0}
-far = {"outp": fractions["p"] + D_FRACTION[0] + 0.6, "outn": fractions["n"] + D_FRACTION[0] + 0.6,
+far = {"outp": fractions["p"], "outn": fractions["n"],
        "sump": fractions["p"] + D_FRACTION[0] / 2 + 1.0, "sumn": fractions["n"] + D_FRACTION[0] / 2 + 1.0}
 for net in ("outp", "outn"):
-    rect(top, "m5", risers[net] - 0.3, bus[net] - 0.5, far[net], bus[net] + 0.5)
+    rect(top, "m4", risers[net] - 0.3, bus[net] - 0.5, far[net], bus[net] + 0.5)
+    stack(top, risers[net], bus[net], 4, 5)
     router.tap(net, risers[net], bus[net], 5)
 for net in ("sump", "sumn"):
     rect(top, "tm2", risers[net] - 1.0, bus[net] - 1.25, far[net], bus[net] + 1.25)
