@@ -136,8 +136,8 @@ Figures marked (f195864) are from the sign-off run in a clean clone of commit f1
    * - 7
      - Switch classes outside the switch bench; CMFB phases overlap; OTA output stack margin negative.
      - headroom at slow
-     - The switch bench covers the sample-and-hold and CMFB switches. CMFB switches with overdrive at every terminal, break-before-make CMFB phases and a new output stack are built and run on their own, but not merged, because OA1 in the drawn integrator must be redrawn with them.
-     - ``switch`` bench (row switch_overdrive, open); pending rows ``cmfb_phase_overlap`` and ``crossing_hot_low_supply``.
+     - The switch bench covers the sample-and-hold and CMFB switches. The CMFB switches are 0.3/0.25 um on the plates and 0.5/1 um on the outputs, whose gate follows cmfb2 through 25 kOhm. Each CMFB phase waits for the other through two delay stages. The output stack has wide 0.5 um sinks, 80/0.3 um cascodes, a diode sink replica and a self-cascode fold-node target. The stack's margin is still negative at the fast corner in the monitoring range and at 1.08 V and 105 C.
+     - ``switch`` bench (row switch_overdrive); ``cmfb_phase`` bench (row cmfb_gap); ``stability`` bench (rows output_stack and output_stack_hot_low_supply, both open).
    * - 8
      - Decks run by no row; a fault patch comment that claimed a false value.
      - rot
@@ -182,12 +182,22 @@ Corners, mismatch and the drawn integrator
      - DRC clean, LVS match, pm_drawn 65.7 to 76.6 deg. Every whole-filter row runs on its extraction. A drawing slip (D dummies left without their plate ties) is caught by LVS.
      - ``signoff run signoff/integrator_d.toml``; layout fault ``tests/faults/integrator_d_dummy_tie.patch``.
    * - 14
-     - The extraction holds about 48 fF from each output to its summing node, in parallel with D.
+     - The extraction held about 48 fF from each output to its summing node, in parallel with D.
      - step error 0.72 %FS
-     - Open. D is about 3 % large, which moves the poles; the solver's charge equations give 0.80 %FS for it.
-     - run bench (row step); pending row ``d_wiring``.
+     - The output and summing-node trunks are kept apart, the dummies are tied to vss through a shield line, and the output buses run under grounded bands where the summing-node straps cross them. 4.7 fF of wiring is left a side, besides what Magic reports between the plates of the units.
+     - run bench (row step); ``signoff run signoff/integrator_d.toml``.
    * - 15
      - Crossings of the ranges: every short bench at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V.
      - headroom and leakage
      - Run once with ``make crossings``. The misses there are listed in the README and signoff/pending.
      - ``make crossings``; pending row ``crossing_runs``.
+   * - 16
+     - The output offset in the monitoring range read a sigma of 10.4 mV (9fde69b).
+     - misses offset
+     - Substitution with the mismatch draws of one group switched off put it in OA1's gain-boost amplifiers, whose offset moved the fold nodes while the sinks sat near triode. The repaired output stack holds the fold nodes higher. The OTA's input offset is still above the plan's 1 mV sigma.
+     - ``ota_offset`` bench (row ota_offset, open); offset bench (row offset).
+   * - 17
+     - DC gain +0.36 dB at the fast corner in the monitoring range once the OTA's gain there rose from 37 to 65 dB.
+     - misses dc_gain
+     - Open. Substitution runs put it in the coupling branches, the output integrator's switches and the sample-and-hold's switches, hot and holding over 434 ns half periods.
+     - run bench at the fast corner (row dc_gain, open).

@@ -119,12 +119,22 @@ Common-mode phase margin read as -276 degrees
 
 With the plate switches at 0.25 to 0.3 um, the stability bench gave -276 to -279 degrees of common-mode phase margin in the monitoring range at the fast corner. The open s1_ref leaks enough at 105 C to tie vcmfb to nbias in the static bench, so the common-mode loop gain is below 0 dB at 10 Hz and cph starts on the other branch. With the final sizes the loop crosses 0 dB at 1.8 to 4.2 MHz with 82 to 84 degrees of margin. The bench now wraps the margin into (-180, 180].
 
+D enlarged by its wiring
+------------------------
+
+On the first drawn integrator the burst-range step error read 0.72 %FS at the typical and slow corners, against 0.08 to 0.11 %FS on the schematic, while the DC gain and the alias rejection held. Magic found 48.2 fF between outp and sump and 46.6 fF between outn and sumn beside the D units, which made D about 3 % large, and the solver's charge equations give 0.80 %FS of step error for that. The output trunks ran next to the summing-node trunks in the routing channel, the dummy ring was tied to the outputs, and the output buses lay under the summing-node straps. The outputs now run at the bottom of the channel, the dummies are tied to vss through a shield line between the output and summing-node risers, the output buses run on Metal4 under grounded Metal5 bands where the straps cross them, and the columns alternate between the sides. Magic now finds 22.2 and 22.1 fF, of which 17.5 fF a side is what it reports between the plates of the 61 units themselves (0.286 fF for a lone 4 x 4 um unit), so the wiring adds 4.7 fF a side (0.3 % of D). The step error reads 0.28 %FS at tt and 0.36 %FS at the slow corner in the burst range (signoff sim of the run bench on commit 8877f24). The block grew from 335 x 81 um to 344 x 98 um.
+
+Monitoring-range offset from the gain-boost amplifiers
+-----------------------------------------------------
+
+The output offset in the monitoring range read a sigma of 10.4 mV over 20 mismatch samples in the sign-off run of 9fde69b, against about 3 mV in the burst range. The cause was found on the deck of one of those samples (-19.0 mV), run again with a copy of the kit's mismatch model, outside the project, in which every random draw is scaled by a factor per device class, block and device, so that a draw can be switched off without moving any other. With every MOSFET draw off the output read +0.1 mV, and the capacitor and resistor draws moved it by less than 0.1 mV. The integrator with OA1 held -17.3 mV of it, and within OA1 the two gain-boost amplifiers -16.4 mV. A 5 mV source in series with OA1's input, without mismatch, moved the output by -9.9 mV, so OA1's input offset reaches the output about twice.
+
+In the monitoring range every device of the OTA is in weak inversion, where a current source's mismatch refers to the input by the ratio of its current to the input pair's. The boost amplifiers' own offset (about 6 mV sigma, mostly from their 1/1 um NMOS mirrors) moved the two fold nodes apart, and with the sinks near their triode edge the fold-node difference moved their currents. The output stack of the OTA repairs holds the fold nodes above vdss. A DC bench of one OTA (ota_offset, 20 samples) reads an input offset sigma of 1.6 mV in the monitoring range and 2.1 mV in the burst range, against 2.9 and 1.1 mV with the old stack, and 10 samples of the whole filter on the schematic integrator read a sigma of 5.5 mV (3 sigma and mean -17.7 to +15.2 mV) in the monitoring range. The plan's budget of 1 mV for the OTA is still missed: with one group's draws switched off the sinks (0.5 um long for their gate voltage at 105 C) and the boost mirrors are most of what is left.
+
 Open failures
 -------------
 
 These are not mended yet and stand in signoff/pending, with the figures of the sign-off run of commit 9fde69b.
-
-On the extracted integrator the burst-range step error reads 0.72 %FS at the typical and slow corners, against 0.08 to 0.11 %FS on the schematic, while the DC gain and the alias rejection hold. Magic finds about 48 fF of wiring between each output and its summing node, in parallel with D, which makes D about 3 % larger. A 3 % larger D in the charge equations of the solver gives 0.80 %FS of step error against the prototype, because AC/BD moves the poles, while the DC gain does not move since every X tap scales with 1/D as well. The layout is to draw D smaller by that wiring, or to keep the summing-node straps off the output plates.
 
 The output offset in the monitoring range reads mean -0.9 mV and sigma 10.4 mV over the 20 mismatch samples, so -32.0 to +30.3 mV against 20 mV, while the burst range reads -9.9 to +9.2 mV. The same records read at samples 17 to 24 give the same sigma, so the later window is not the cause, while the run of f195864 had about 6 mV. The changes since (the extracted integrator with each D unit its own device, the slow track release, the gated clock and the parked sample-and-hold outputs) have not been bisected. The monitoring range's half periods of 434 ns let mismatched leakage of the switches integrate, which the burst range does not see, so leakage is the first suspect.
 
