@@ -6,7 +6,7 @@ Xmp_diode ibias ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.84p ad=3.04p ps=
 Xmp_tail tail ibias vdd vdd sg13_lv_pmos w=128u l=1u ng=32 as=25.12p ad=24.32p ps=148.6u pd=140.2u
 Xmp_top_p cp ibias vdd vdd sg13_lv_pmos w=52u l=1u ng=13 as=10.28p ad=10.28p ps=61.14u pd=61.14u $ 65 uA per side sets the slew rate
 Xmp_top_n cn ibias vdd vdd sg13_lv_pmos w=52u l=1u ng=13 as=10.28p ad=10.28p ps=61.14u pd=61.14u
-Xmp_nbias nbias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u
+Xmp_nbias rep ibias vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=2.68p ad=2.68p ps=17.34u pd=17.34u $ 0.75 ibias, the sinks' density in the replica
 Xmp_ncas ncas ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 1.25 uA keeps the target pair near weak inversion
 
 * input pair
@@ -18,41 +18,51 @@ Xmp_cas_p outp pcas cp vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.84p ad=3.04p ps=2
 Xmp_cas_n outn pcas cn vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u
 
 * NMOS cascodes
-Xmn_cas_p outp gcp fp vss sg13_lv_nmos w=80u l=0.3u ng=8 as=17.2p ad=15.2p ps=103.44u pd=83.04u $ low density, vdss near its floor at full swing
-Xmn_cas_n outn gcn fn vss sg13_lv_nmos w=80u l=0.3u ng=8 as=17.2p ad=15.2p ps=103.44u pd=83.04u
+Xmn_cas_p outp gcp fp vss sg13_lv_nmos w=120u l=0.3u ng=12 as=24.8p ad=22.8p ps=145u pd=124.6u $ low density, vdss near its floor at full swing
+Xmn_cas_n outn gcn fn vss sg13_lv_nmos w=120u l=0.3u ng=12 as=24.8p ad=22.8p ps=145u pd=124.6u
 
 * gain boost of the NMOS cascodes
 * The boost pairs have their wells on vdd, so body effect lifts their sources above the cascode gates.
-Xmp_bt_p btp ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xmp_bs_p gcp fp btp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmp_br_p bdp ync btp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmn_bd_p bdp bdp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xmn_bm_p gcp bdp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xmp_bt_n btn ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xmp_bs_n gcn fn btn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmp_br_n bdn ync btn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmn_bd_n bdn bdn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xmn_bm_n gcn bdn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Their offset moves the fold nodes apart, and the sinks near their vdss turn that into input offset, so the pair
+* and the mirror are larger than their gain needs. The longer mirror slows the boost, which the 50 % larger tail
+* current makes up for in the step settling.
+Xmp_bt_p btp ibias vdd vdd sg13_lv_pmos w=6u l=1u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ 0.375 ibias
+Xmp_bs_p gcp fp btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xmp_br_p bdp ync btp vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xmn_bd_p bdp bdp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ W/L of 0.5 lowers its share of the offset
+Xmn_bm_p gcp bdp vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xmp_bt_n btn ibias vdd vdd sg13_lv_pmos w=6u l=1u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u
+Xmp_bs_n gcn fn btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xmp_br_n bdn ync btn vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xmn_bd_n bdn bdn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xmn_bm_n gcn bdn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * NMOS sinks, a fixed third and a common-mode controlled two thirds
-* The larger controlled part keeps vcmfb near nbias, and so the output common mode near vcmo, when the diode
-* replica is off by a few tens of percent in the monitoring range at 105 C.
 * L = 0.5 um has a higher threshold than longer channels, so the sinks can be wide for a low vdss in the burst
-* range and still need a positive gate voltage at 105 C in the monitoring range.
-Xmn_fix_p fp nbias vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=10.5p ad=9.5p ps=64.2u pd=53.8u
-Xmn_fix_n fn nbias vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=10.5p ad=9.5p ps=64.2u pd=53.8u
-Xmn_ctl_p fp vcmfb vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20p ad=19p ps=118u pd=107.6u
-Xmn_ctl_n fn vcmfb vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20p ad=19p ps=118u pd=107.6u
+* range and still need a positive gate voltage at 105 C in the monitoring range. At 195 um a side the sinks'
+* share of the offset falls by a tenth, and vcmfb still sits about 20 mV above ground there. Wider sinks take
+* it to zero.
+Xmn_fix_p fp nbias vss vss sg13_lv_nmos w=65u l=0.5u ng=13 as=12.85p ad=12.85p ps=75.14u pd=75.14u
+Xmn_fix_n fn nbias vss vss sg13_lv_nmos w=65u l=0.5u ng=13 as=12.85p ad=12.85p ps=75.14u pd=75.14u
+Xmn_ctl_p fp vcmfb vss vss sg13_lv_nmos w=130u l=0.5u ng=26 as=25.7p ad=24.7p ps=150.3u pd=139.9u
+Xmn_ctl_n fn vcmfb vss vss sg13_lv_nmos w=130u l=0.5u ng=26 as=25.7p ad=24.7p ps=150.3u pd=139.9u
 
-* sink bias, diode replica
-* The replica is a plain diode because a cascoded replica needs nbias above the fold node, and nbias falls to
-* 50 mV in the monitoring range at 105 C. The common-mode loop takes up its current error.
-Xmn_rep_sink nbias nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ same density and finger as the sinks
+* sink bias, replica held at the fold-node target
+* A small amplifier sets nbias so that the replica carries its current with its drain at ync, as the sinks do.
+* A plain diode replica runs with its drain at nbias, only 25 to 50 mV in the monitoring range at 105 C, and
+* left the output common mode 26 mV low there.
+Xmn_rep_sink rep nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ same finger as the sinks
+Xmp_rep_tail rep_tail ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xmp_rep_in rep_diode rep rep_tail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xmp_rep_ref nbias ync rep_tail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xmn_rep_diode rep_diode rep_diode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xmn_rep_mirror nbias rep_diode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xcc_rep rep nbias cap_cmim w=10u l=10u $ Miller capacitor, about 70 deg in the replica loop
 
 * fold-node target for the gain boost
 * Self-cascode of two 0.13 um devices, whose high threshold keeps them out of leakage at 105 C with 39 nA.
 * ync reads about 0.13 V in the monitoring range and 0.15 V in the burst range.
-Xmn_nc_diode ncas ncas ync vss sg13_lv_nmos w=17.6u l=0.13u ng=1 as=5.104p ad=5.104p ps=35.78u pd=35.78u $ about 15 times nc_drop
+Xmn_nc_diode ncas ncas ync vss sg13_lv_nmos w=15.5u l=0.13u ng=1 as=4.495p ad=4.495p ps=31.58u pd=31.58u $ about 13 times nc_drop, balances cascode and sink margins
 Xmn_nc_drop ync ncas vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 
 * PMOS cascode bias
