@@ -20,30 +20,35 @@ DEVICES = {
     "mp_tail": ("pmos", 128, 1, 32, "tail", "ibias", "vdd"),
     "mp_top_p": ("pmos", 52, 1, 13, "cp", "ibias", "vdd"),
     "mp_top_n": ("pmos", 52, 1, 13, "cn", "ibias", "vdd"),
-    "mp_nbias": ("pmos", 8, 1, 2, "nbias", "ibias", "vdd"),
+    "mp_nbias": ("pmos", 12, 1, 3, "rep", "ibias", "vdd"),
     "mp_ncas": ("pmos", 1, 1, 1, "ncas", "ibias", "vdd"),
     "mp_inp": ("pmos", 100, 0.5, 10, "fn", "sumn", "tail"),
     "mp_inn": ("pmos", 100, 0.5, 10, "fp", "sump", "tail"),
     "mp_cas_p": ("pmos", 16, 0.5, 4, "outp", "pcas", "cp"),
     "mp_cas_n": ("pmos", 16, 0.5, 4, "outn", "pcas", "cn"),
-    "mn_cas_p": ("nmos", 80, 0.3, 8, "outp", "gcp", "fp"),
-    "mn_cas_n": ("nmos", 80, 0.3, 8, "outn", "gcn", "fn"),
-    "mp_bt_p": ("pmos", 4, 1, 1, "btp", "ibias", "vdd"),
-    "mp_bs_p": ("pmos", 2, 0.5, 1, "gcp", "fp", "btp"),
-    "mp_br_p": ("pmos", 2, 0.5, 1, "bdp", "ync", "btp"),
-    "mn_bd_p": ("nmos", 1, 1, 1, "bdp", "bdp", "vss"),
-    "mn_bm_p": ("nmos", 1, 1, 1, "gcp", "bdp", "vss"),
-    "mp_bt_n": ("pmos", 4, 1, 1, "btn", "ibias", "vdd"),
-    "mp_bs_n": ("pmos", 2, 0.5, 1, "gcn", "fn", "btn"),
-    "mp_br_n": ("pmos", 2, 0.5, 1, "bdn", "ync", "btn"),
-    "mn_bd_n": ("nmos", 1, 1, 1, "bdn", "bdn", "vss"),
-    "mn_bm_n": ("nmos", 1, 1, 1, "gcn", "bdn", "vss"),
-    "mn_fix_p": ("nmos", 50, 0.5, 10, "fp", "nbias", "vss"),
-    "mn_fix_n": ("nmos", 50, 0.5, 10, "fn", "nbias", "vss"),
-    "mn_ctl_p": ("nmos", 100, 0.5, 20, "fp", "vcmfb", "vss"),
-    "mn_ctl_n": ("nmos", 100, 0.5, 20, "fn", "vcmfb", "vss"),
-    "mn_rep_sink": ("nmos", 10, 0.5, 2, "nbias", "nbias", "vss"),
-    "mn_nc_diode": ("nmos", 17.6, 0.13, 1, "ncas", "ncas", "ync"),
+    "mn_cas_p": ("nmos", 120, 0.3, 12, "outp", "gcp", "fp"),
+    "mn_cas_n": ("nmos", 120, 0.3, 12, "outn", "gcn", "fn"),
+    "mp_bt_p": ("pmos", 6, 1, 2, "btp", "ibias", "vdd"),
+    "mp_bs_p": ("pmos", 4, 1, 1, "gcp", "fp", "btp"),
+    "mp_br_p": ("pmos", 4, 1, 1, "bdp", "ync", "btp"),
+    "mn_bd_p": ("nmos", 1, 2, 1, "bdp", "bdp", "vss"),
+    "mn_bm_p": ("nmos", 1, 2, 1, "gcp", "bdp", "vss"),
+    "mp_bt_n": ("pmos", 6, 1, 2, "btn", "ibias", "vdd"),
+    "mp_bs_n": ("pmos", 4, 1, 1, "gcn", "fn", "btn"),
+    "mp_br_n": ("pmos", 4, 1, 1, "bdn", "ync", "btn"),
+    "mn_bd_n": ("nmos", 1, 2, 1, "bdn", "bdn", "vss"),
+    "mn_bm_n": ("nmos", 1, 2, 1, "gcn", "bdn", "vss"),
+    "mn_fix_p": ("nmos", 65, 0.5, 13, "fp", "nbias", "vss"),
+    "mn_fix_n": ("nmos", 65, 0.5, 13, "fn", "nbias", "vss"),
+    "mn_ctl_p": ("nmos", 130, 0.5, 26, "fp", "vcmfb", "vss"),
+    "mn_ctl_n": ("nmos", 130, 0.5, 26, "fn", "vcmfb", "vss"),
+    "mn_rep_sink": ("nmos", 20, 0.5, 4, "rep", "nbias", "vss"),
+    "mp_rep_tail": ("pmos", 2, 1, 1, "rep_tail", "ibias", "vdd"),
+    "mp_rep_in": ("pmos", 2, 1, 1, "rep_diode", "rep", "rep_tail"),
+    "mp_rep_ref": ("pmos", 2, 1, 1, "nbias", "ync", "rep_tail"),
+    "mn_rep_diode": ("nmos", 1, 2, 1, "rep_diode", "rep_diode", "vss"),
+    "mn_rep_mirror": ("nmos", 1, 2, 1, "nbias", "rep_diode", "vss"),
+    "mn_nc_diode": ("nmos", 15.5, 0.13, 1, "ncas", "ncas", "ync"),
     "mn_nc_drop": ("nmos", 1.2, 0.13, 1, "ync", "ncas", "vss"),
     "mn_pc_sink": ("nmos", 6.6, 0.5, 1, "pcas", "nbias", "vss"),
     "mp_pc_diode": ("pmos", 2, 0.5, 1, "pcas", "pcas", "ypc"),
@@ -76,6 +81,7 @@ CAPACITORS = {
     "cs_n": (5.8, "sn_top", "sn_bot"),
     "cx_p": (16, "outp", "vss"),
     "cx_n": (16, "outn", "vss"),
+    "cc_rep": (10, "rep", "nbias"),
 }
 
 # D array arrangement, p for XDp and n for XDn columns, alternating so that few columns of one side are neighbours
@@ -83,11 +89,11 @@ D_COLUMNS = "pnpnpnnpnpnp"
 D_ROWS = 10
 
 # row order, mirrored about the middle where devices are matched
-NMOS_ROW = ["mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
+NMOS_ROW = ["mn_rep_diode", "mn_rep_mirror", "mn_rep_sink", "mn_nc_diode", "mn_nc_drop", "mn_pc_sink",
             "mn_bd_p", "mn_bm_p", "mn_ctl_p", "mn_fix_p", "mn_cas_p", "mn_cas_n", "mn_fix_n", "mn_ctl_n", "mn_bm_n", "mn_bd_n",
             "mn_s1_ref_p", "mn_s1_ref_n", "mn_s1_cm_p", "mn_s1_cm_n", "mn_s2_fb_p", "mn_s2_fb_n", "r_out_gate", "mn_s2_out_p", "mn_s2_out_n",
             "mn_reset_p", "mn_reset_n", "mn_short"]
-PMOS_ROW = ["mp_ncas", "mp_nbias", "mp_diode", "mp_pc_diode", "mp_pc_drop", "mp_bt_p", "mp_bs_p", "mp_br_p",
+PMOS_ROW = ["mp_ncas", "mp_rep_tail", "mp_rep_in", "mp_rep_ref", "mp_nbias", "mp_diode", "mp_pc_diode", "mp_pc_drop", "mp_bt_p", "mp_bs_p", "mp_br_p",
             "mp_top_p", "mp_cas_p", "mp_cas_n", "mp_top_n", "mp_br_n", "mp_bs_n", "mp_bt_n", "mp_tail"]
 # input pair in halves, common centroid between two dummies
 PAIR_ROW = ["dummy", "mp_inp", "mp_inn", "mp_inn", "mp_inp", "dummy"]
@@ -291,9 +297,9 @@ pair_end = x
 caps_start = max(nmos_end, pair_end) + 4.0
 cap_sites = []
 x = caps_start
-for pair in (("cx_p", "cx_n"), ("cc_p", "cc_n"), ("cs_p", "cs_n")):
-    side = CAPACITORS[pair[0]][0]
-    cap_sites += [(pair[0], x, +1), (pair[1], x, -1)]
+for group in (("cx_p", "cx_n"), ("cc_p", "cc_n"), ("cs_p", "cs_n"), ("cc_rep",)):
+    side = CAPACITORS[group[0]][0]
+    cap_sites += list(zip(group, (x, x), (+1, -1)))
     x += side + 4.0
 caps_end = x
 
