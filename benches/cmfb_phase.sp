@@ -43,6 +43,14 @@ Xload1 vdd 0 vcmx vcmo cmfb1 cmfb2 load
 Xload2 vdd 0 vcmx vcmo cmfb1 cmfb2 load
 Xload3 vdd 0 vcmx vcmo cmfb1 cmfb2 load
 
+* start the OTAs near their operating point, as the other OTA benches do
+.nodeset v(xload1.outp)={0.35*vdd} v(xload1.outn)={0.35*vdd} v(xload1.inp)={0.25*vdd} v(xload1.inn)={0.25*vdd}
++ v(xload1.xota.gcp)={0.37*vdd} v(xload1.xota.gcn)={0.37*vdd} v(xload1.xota.fp)=0.14 v(xload1.xota.fn)=0.14 v(xload1.xota.vcmfb)={0.25*vdd}
+.nodeset v(xload2.outp)={0.35*vdd} v(xload2.outn)={0.35*vdd} v(xload2.inp)={0.25*vdd} v(xload2.inn)={0.25*vdd}
++ v(xload2.xota.gcp)={0.37*vdd} v(xload2.xota.gcn)={0.37*vdd} v(xload2.xota.fp)=0.14 v(xload2.xota.fn)=0.14 v(xload2.xota.vcmfb)={0.25*vdd}
+.nodeset v(xload3.outp)={0.35*vdd} v(xload3.outn)={0.35*vdd} v(xload3.inp)={0.25*vdd} v(xload3.inn)={0.25*vdd}
++ v(xload3.xota.gcp)={0.37*vdd} v(xload3.xota.gcn)={0.37*vdd} v(xload3.xota.fp)=0.14 v(xload3.xota.fn)=0.14 v(xload3.xota.vcmfb)={0.25*vdd}
+
 .options method=gear reltol=1e-4
 .tran 5p {2n+3*period}
 
