@@ -57,7 +57,7 @@ Xmp_rep_in rep_diode rep rep_tail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.
 Xmp_rep_ref nbias ync rep_tail vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 Xmn_rep_diode rep_diode rep_diode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xmn_rep_mirror nbias rep_diode vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xcc_rep rep nbias cap_cmim w=10u l=10u $ Miller capacitor, about 70 deg in the replica loop
+Xcc_rep rep nbias cap_cmim w=10u l=10u $ Miller capacitor, 76 deg or more in the replica loop
 
 * fold-node target for the gain boost
 * Self-cascode of two 0.13 um devices, whose high threshold keeps them out of leakage at 105 C with 39 nA.
