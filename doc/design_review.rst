@@ -194,7 +194,7 @@ Corners, mismatch and the drawn integrator
    * - 16
      - The output offset in the monitoring range read a sigma of 10.4 mV (9fde69b).
      - misses offset
-     - Substitution with the mismatch draws of one group switched off put it in OA1's gain-boost amplifiers, whose offset moved the fold nodes while the sinks sat near triode. The repaired output stack holds the fold nodes higher. The OTA's input offset is still above the plan's 1 mV sigma.
+     - Substitution with the mismatch draws of one group switched off put it in OA1's gain-boost amplifiers, whose offset moved the fold nodes while the sinks sat near triode. The repaired output stack holds the fold nodes higher, the boost amplifiers are larger, the sinks wider, and the sink replica is held at the fold-node target by a small amplifier. The OTA's input offset (1.33 and 1.70 mV sigma) is still above the plan's 1 mV.
      - ``ota_offset`` bench (row ota_offset, open); offset bench (row offset).
    * - 17
      - DC gain +0.36 dB at the fast corner in the monitoring range once the OTA's gain there rose from 37 to 65 dB.

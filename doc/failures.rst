@@ -114,6 +114,8 @@ Diode replica moving the output common mode
 
 The switched-capacitor CMFB holds the output common mode at vcmo plus the difference between vcmfb and nbias. With the diode replica below its saturation voltage at 105 C in the monitoring range, the sinks at nbias carried too much current, and an operating point with the controlled half at its needed gate voltage had vcmfb 40 mV below nbias. The fixed part of each sink is now a third and the controlled part two thirds, which brings this to 26 mV. The other cases read -1 to +12 mV.
 
+Those 26 mV held the sample-and-hold's outputs 53 mV below vcmo while holding at the fast corner in the monitoring range, and the parked outputs then read 100.87 mV from vcmo against 100 (row sample_hold_parking). The replica now runs with its drain at the fold-node target ync, held there by a small amplifier that sets nbias, so it sees the sinks' own drain voltage. vcmfb - nbias reads -2.3 to -6.0 mV at every corner and range in the operating point of the ota_offset bench, and the parked outputs 68.8 mV at that corner.
+
 Common-mode phase margin read as -276 degrees
 ---------------------------------------------
 
@@ -129,17 +131,22 @@ Monitoring-range offset from the gain-boost amplifiers
 
 The output offset in the monitoring range read a sigma of 10.4 mV over 20 mismatch samples in the sign-off run of 9fde69b, against about 3 mV in the burst range. The cause was found on the deck of one of those samples (-19.0 mV), run again with a copy of the kit's mismatch model, outside the project, in which every random draw is scaled by a factor per device class, block and device, so that a draw can be switched off without moving any other. With every MOSFET draw off the output read +0.1 mV, and the capacitor and resistor draws moved it by less than 0.1 mV. The integrator with OA1 held -17.3 mV of it, and within OA1 the two gain-boost amplifiers -16.4 mV. A 5 mV source in series with OA1's input, without mismatch, moved the output by -9.9 mV, so OA1's input offset reaches the output about twice.
 
-In the monitoring range every device of the OTA is in weak inversion, where a current source's mismatch refers to the input by the ratio of its current to the input pair's. The boost amplifiers' own offset (about 6 mV sigma, mostly from their 1/1 um NMOS mirrors) moved the two fold nodes apart, and with the sinks near their triode edge the fold-node difference moved their currents. The output stack of the OTA repairs holds the fold nodes above vdss. A DC bench of one OTA (ota_offset, 20 samples) reads an input offset sigma of 1.6 mV in the monitoring range and 2.1 mV in the burst range, against 2.9 and 1.1 mV with the old stack, and 10 samples of the whole filter on the schematic integrator read a sigma of 5.5 mV (3 sigma and mean -17.7 to +15.2 mV) in the monitoring range. The plan's budget of 1 mV for the OTA is still missed: with one group's draws switched off the sinks (0.5 um long for their gate voltage at 105 C) and the boost mirrors are most of what is left.
+In the monitoring range every device of the OTA is in weak inversion, where a current source's mismatch refers to the input by the ratio of its current to the input pair's. The boost amplifiers' own offset (about 6 mV sigma, mostly from their 1/1 um NMOS mirrors) moved the two fold nodes apart, and with the sinks near their triode edge the fold-node difference moved their currents. The repaired output stack raises the fold nodes in the monitoring range. A DC bench of one OTA (ota_offset, 20 samples) then read an input offset sigma of 1.6 mV in the monitoring range and 2.1 mV in the burst range, against 2.9 and 1.1 mV with the old stack, and 10 samples of the whole filter on the schematic integrator read a sigma of 5.5 mV in the monitoring range. With one group's draws switched off in that bench, the sinks and the boost amplifiers were most of what was left. The boost pairs are now 4/1 um with 1/2 um mirrors and 50 % more tail current, and the sinks 1.3 times wider, which reads 1.33 and 1.70 mV. Wider sinks would lower it further, but they must stay 0.5 um long, and at twice the width vcmfb falls to about 0 V at the fast corner in the monitoring range. The plan's budget of 1 mV for the OTA stays open (row ota_offset).
+
+Planted OTA fault no longer caught
+----------------------------------
+
+The planted OTA fault drew the output load capacitors 4 um square instead of 16 um, and pm_hold caught it with the old OTA. With the repaired output stack and boost amplifiers, the hold-phase margin hardly depends on that load (70.8 deg at tt with the load at 1 um square, 74.5 deg with the design's), so the patch no longer failed its row, and it no longer applied after the OTA's lines moved. The planted fault is now the NMOS cascodes drawn 3 um long instead of 0.3 um, which gives 53.9 deg of hold-phase margin at every corner.
 
 Open failures
 -------------
 
-These are not mended yet and stand in signoff/pending, with the figures of the sign-off run of commit 9fde69b.
+These are not mended yet and stand in signoff/pending.
 
-The output offset in the monitoring range reads mean -0.9 mV and sigma 10.4 mV over the 20 mismatch samples, so -32.0 to +30.3 mV against 20 mV, while the burst range reads -9.9 to +9.2 mV. The same records read at samples 17 to 24 give the same sigma, so the later window is not the cause, while the run of f195864 had about 6 mV. The changes since (the extracted integrator with each D unit its own device, the slow track release, the gated clock and the parked sample-and-hold outputs) have not been bisected. The monitoring range's half periods of 434 ns let mismatched leakage of the switches integrate, which the burst range does not see, so leakage is the first suspect.
+At the fast corner in the monitoring range the DC gain reads +0.32 dB against +0.29 dB (run bench, signoff sim after the OTA offset repair). It had read -0.01 dB before the OTA repairs, because the sample-and-hold then lost 2.5 % in its flip-around loop through the OTA's 37 dB of gain there. With 65 dB the excess shows. Substitution runs of the run bench at that point, one switch class ideal at a time, gave -0.04 dB with ideal coupling-branch switches, +0.13 dB with ideal switches in the output integrator, +0.18 dB with ideal sample-and-hold switches and +0.38 dB with ideal tap switches. With the branches fed through 30 kOhm and 1 pF instead of 100 Ohm in the tap bench, branch C delivers 98.7 % of its charge instead of 99.7 %. The slow track release lets the track switch's channel charge drain into a low-impedance source, and an OTA in the monitoring range is not one within that nanosecond, so part of the charge stays on the floating plates, whose hot plate switches leak it over the 434 ns half periods.
 
-The references still move by 10 to 67 mV after the integrators' release, against a few mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge, together with the OTAs' common mode, which starts near 0.97 V at the slow corner and takes about 30 periods to come down.
+The references still move by about 8 to 24 mV after the integrators' release, against 5 mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge.
 
-At full-scale swing the OTA output stack has -17 mV of margin in the monitoring range at the fast corner, where the fold-node target (0.12 V) sits below the sink's vdss of 0.138 V, and the diode replica moves the output common mode by -26 mV there. With fast transistors at 1.08 V and 105 C the margin is -75 mV in the burst range and -35 mV in the monitoring range (-82 and -106 mV before), and the PMOS stack reads -54 mV in the burst range there (+26 mV before), because the raised top-source drain that mends the monitoring range squeezes the PMOS cascode when hot at the lowest supply. Two stacked NMOS devices cannot be saturated there, because vdss of sg13_lv_nmos does not fall below about 4.2 kT/q (0.135 V at 105 C), so the stack needs at least 0.27 V against a low output peak of 0.228 V.
+At full-scale swing the OTA output stack has -16.8 mV of margin in the monitoring range at the fast corner, where the fold-node target (0.12 V) sits below the sink's vdss. With fast transistors at 1.08 V and 105 C the margin is -73 mV in the burst range and -34 mV in the monitoring range. Two stacked NMOS devices cannot be saturated there, because vdss of sg13_lv_nmos does not fall below about 4.2 kT/q (0.135 V at 105 C), so the stack needs at least 0.27 V against a low output peak of 0.228 V.
 
-The sample-and-hold bench, which was not part of that run, reads a held sample 7.6 mV short of a 300 mV input at the fast corner in the monitoring range, against 3 mV (row sample_hold_error), while the other corners read 0.9 to 2.1 mV. The error is proportional to the input, which fits the OTA's DC gain of 37 dB at that corner (pending row ota_monitor_gain) in the flip-around loop.
+The OTA's input offset reads a sigma of 1.33 mV in the monitoring range and 1.70 mV in the burst range, against the plan's 1 mV (see the monitoring-range offset above).
