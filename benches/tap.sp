@@ -131,10 +131,10 @@ Xbranchedge clk branch_arm branch_enable_n branchedge vdd 0 retime
 Xbranchbottom branchedge branchbottom vdd 0 delay_short
 Xbranchtop branchbottom branchtop vdd 0 track_release
 Xbranchdump clk amask1 dump1_n branchdump vdd 0 phase_end
-Xbrancha branchp branchn sumap suman leftap leftan rightap rightan vcmx branchbottom branchtop branchdump 0 coupling
+Xbrancha branchp branchn sumap suman leftap leftan rightap rightan vcmx branchbottom branchtop branchdump vdd 0 coupling
 XAp rightap leftap cap_a
 XAn rightan leftan cap_a
-Xbranchc branchp branchn sumcp sumcn leftcp leftcn rightcp rightcn vcmx branchbottom branchtop branchdump 0 coupling
+Xbranchc branchp branchn sumcp sumcn leftcp leftcn rightcp rightcn vcmx branchbottom branchtop branchdump vdd 0 coupling
 XCp rightcp leftcp cap_c
 XCn rightcn leftcn cap_c
 Xgroundap sumap outap vcmx virtual_ground

@@ -37,13 +37,13 @@ Xintegratord sum1p sum1n out1p out1n ibias1 vcmo vcmx cmfb1 cmfb2 reset1 vdd vss
 Xintegratorb sum2p sum2n out2p out2n ibias2 vcmo vcmx cmfb1 cmfb2 damp damplate clear reset2 vdd vss integrator_b
 
 * coupling A, OA1 into OA2
-Xcouplinga out1p out1n sum2p sum2n leftap leftan rightap rightan vcmx abottom atop adump vss coupling
+Xcouplinga out1p out1n sum2p sum2n leftap leftan rightap rightan vcmx abottom atop adump vdd vss coupling
 XAp rightap leftap cap_a
 XAn rightan leftan cap_a
 
 * coupling C, OA2 back into OA1
 * Crossed at the summing nodes, so the loop around the two integrators is negative.
-Xcouplingc out2p out2n sum1n sum1p leftcp leftcn rightcp rightcn vcmx cbottom ctop cdump vss coupling
+Xcouplingc out2p out2n sum1n sum1p leftcp leftcn rightcp rightcn vcmx cbottom ctop cdump vdd vss coupling
 XCp rightcp leftcp cap_c
 XCn rightcn leftcn cap_c
 

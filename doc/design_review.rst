@@ -199,5 +199,5 @@ Corners, mismatch and the drawn integrator
    * - 17
      - DC gain +0.36 dB at the fast corner in the monitoring range once the OTA's gain there rose from 37 to 65 dB.
      - misses dc_gain
-     - Open. Substitution runs put it in the coupling branches, the output integrator's switches and the sample-and-hold's switches, hot and holding over 434 ns half periods.
-     - run bench at the fast corner (row dc_gain, open).
+     - Substitution runs put it in the coupling branches. Their track switch pushed the floating plates below vcmx, where the plate switches leak at 105 C. Each branch now lifts its plates through a small capacitor once the track switch is off.
+     - tap bench (branch_gain) and run bench at the fast corner (row dc_gain).

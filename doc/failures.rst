@@ -138,12 +138,21 @@ Planted OTA fault no longer caught
 
 The planted OTA fault drew the output load capacitors 4 um square instead of 16 um, and pm_hold caught it with the old OTA. With the repaired output stack and boost amplifiers, the hold-phase margin hardly depends on that load (70.8 deg at tt with the load at 1 um square, 74.5 deg with the design's), so the patch no longer failed its row, and it no longer applied after the OTA's lines moved. The planted fault is now the NMOS cascodes drawn 3 um long instead of 0.3 um, which gives 53.9 deg of hold-phase margin at every corner.
 
+Coupling plates pushed below vcmx at 105 C
+------------------------------------------
+
+With the repaired OTA the DC gain read +0.32 dB at the fast corner in the monitoring range, against +0.29 dB. It had read -0.01 dB before, because the sample-and-hold then lost 2.5 % in its flip-around loop through the OTA's 37 dB of gain there. Substitution runs of the run bench at that point, one switch class ideal at a time, gave -0.04 dB with ideal coupling-branch switches, +0.13 dB with ideal switches in the output integrator, +0.18 dB with ideal sample-and-hold switches and +0.38 dB with ideal tap switches.
+
+In the tap bench, with the branches fed through 30 kOhm and 1 pF, branch C delivered 98.67 % and branch A 99.36 % at that corner, and 99.89 and 99.94 % with the same transistors at 27 C, so the loss is leakage. A probe of the plates showed the cause. When the 12/0.6 um track switch opens, its gate overlap pushes the floating plate pair about 0.24 V down, which leaves the plates that sit at vcmx near 0.1 V. Their 0.13 um plate switches then have 0.23 V across them and leak over the 434 ns until the dump, more on the side that sits lower. An off switch at its own plate voltage leaks about 10 pA, which is harmless.
+
+Each branch now lifts its left plates through a 1.5 um square cap_cmim from an inverter of the track gate, which fires once the track switch is off. The lift leaves both plates above vcmx, where the plate switches are off, and it moves no charge onto the branch capacitor, because the right plates' charge is kept until the dump and the left plates are shorted together there. The tap bench then reads 99.93 and 99.91 % at that corner, 99.96 and 99.94 % at tt in the monitoring range, and an unchanged branch A at the slow corner in the burst range (99.70 against 99.72 %). The run bench at the fast corner in the monitoring range reads +0.085 dB (signoff sim on the commit that adds the lift).
+
+The X taps lose up to 1.1 % at that corner by the same mechanism (push 0.12 to 0.19 V), which is behind their spread there. A trial copy with a 1.14 um square lift on every tap read 99.96 to 100.09 % for the taps from 29 to 73 fF, but 100.66 % for the 6.5 fF tap and 101.9 % for the Y tap, since the smallest MIM of the kit lifts those too far, and the added load moved the 6.5 fF tap's delay by 76 ps at tt in the burst range. The taps keep their plates as they are (row tap_spread, open).
+
 Open failures
 -------------
 
 These are not mended yet and stand in signoff/pending.
-
-At the fast corner in the monitoring range the DC gain reads +0.32 dB against +0.29 dB (run bench, signoff sim after the OTA offset repair). It had read -0.01 dB before the OTA repairs, because the sample-and-hold then lost 2.5 % in its flip-around loop through the OTA's 37 dB of gain there. With 65 dB the excess shows. Substitution runs of the run bench at that point, one switch class ideal at a time, gave -0.04 dB with ideal coupling-branch switches, +0.13 dB with ideal switches in the output integrator, +0.18 dB with ideal sample-and-hold switches and +0.38 dB with ideal tap switches. With the branches fed through 30 kOhm and 1 pF instead of 100 Ohm in the tap bench, branch C delivers 98.7 % of its charge instead of 99.7 %. The slow track release lets the track switch's channel charge drain into a low-impedance source, and an OTA in the monitoring range is not one within that nanosecond, so part of the charge stays on the floating plates, whose hot plate switches leak it over the 434 ns half periods.
 
 The references still move by about 8 to 24 mV after the integrators' release, against 5 mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge.
 
