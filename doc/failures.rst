@@ -143,7 +143,7 @@ Coupling plates pushed below vcmx at 105 C
 
 With the repaired OTA the DC gain read +0.32 dB at the fast corner in the monitoring range, against +0.29 dB. It had read -0.01 dB before, because the sample-and-hold then lost 2.5 % in its flip-around loop through the OTA's 37 dB of gain there. Substitution runs of the run bench at that point, one switch class ideal at a time, gave -0.04 dB with ideal coupling-branch switches, +0.13 dB with ideal switches in the output integrator, +0.18 dB with ideal sample-and-hold switches and +0.38 dB with ideal tap switches.
 
-In the tap bench, with the branches fed through 30 kOhm and 1 pF, branch C delivered 98.67 % and branch A 99.36 % at that corner, and 99.89 and 99.94 % with the same transistors at 27 C, so the loss is leakage. A probe of the plates showed the cause. When the 12/0.6 um track switch opens, its gate overlap pushes the floating plate pair about 0.24 V down, which leaves the plates that sit at vcmx near 0.1 V. Their 0.13 um plate switches then have 0.23 V across them and leak over the 434 ns until the dump, more on the side that sits lower. An off switch at its own plate voltage leaks about 10 pA, which is harmless.
+In the tap bench, with the branches fed through 30 kOhm and 1 pF, branch C delivered 98.67 % and branch A 99.36 % at that corner, and 99.89 and 99.94 % with the same transistors at 27 C, so the loss is leakage. A probe of the plates showed the cause. When the 12/0.6 um track switch opens, its gate overlap pushes the floating plate pair about 0.24 V down, which leaves the plates that sit at vcmx near 0.1 V. Their 0.13 um plate switches then have 0.23 V across them and leak over the 434 ns until the dump, more on the side that sits lower. An off switch at its own plate voltage leaks about 10 pA, which is harmless. The slow track release of the earlier repair (DC gain high at the fast corner) drains the channel charge into the source, but the part of the gate edge below the switch's threshold still couples through the overlap capacitance, and the OTA's higher gain since the OTA repairs let that loss show in the DC gain.
 
 Each branch now lifts its left plates through a 1.5 um square cap_cmim from an inverter of the track gate, which fires once the track switch is off. The lift leaves both plates above vcmx, where the plate switches are off, and it moves no charge onto the branch capacitor, because the right plates' charge is kept until the dump and the left plates are shorted together there. The tap bench then reads 99.93 and 99.91 % at that corner, 99.96 and 99.94 % at tt in the monitoring range, and an unchanged branch A at the slow corner in the burst range (99.70 against 99.72 %). The run bench at the fast corner in the monitoring range reads +0.085 dB (signoff sim on the commit that adds the lift).
 
