@@ -159,3 +159,5 @@ The references still move by about 8 to 24 mV after the integrators' release, ag
 At full-scale swing the OTA output stack has -16.8 mV of margin in the monitoring range at the fast corner, where the fold-node target (0.12 V) sits below the sink's vdss. With fast transistors at 1.08 V and 105 C the margin is -73 mV in the burst range and -34 mV in the monitoring range. Two stacked NMOS devices cannot be saturated there, because vdss of sg13_lv_nmos does not fall below about 4.2 kT/q (0.135 V at 105 C), so the stack needs at least 0.27 V against a low output peak of 0.228 V.
 
 The OTA's input offset reads a sigma of 1.33 mV in the monitoring range and 1.70 mV in the burst range, against the plan's 1 mV (see the monitoring-range offset above).
+
+The CI run is over its budget of 240 CPU minutes (475 in the clean-clone run of abacaab), and the OTA repairs made every whole-filter transient slower. The first 64 periods of the burst-range run bench at tt on the schematic integrator took 357 s before them and 481 s on commit 80e50d4, run side by side, and most of the step came with the break-before-make CMFB phases (380 to 450 s), which added four delay stages that switch at every clock edge. In clean-clone CI runs with other runs beside them, a run or alias transient then took 47 to 60 minutes, so the time-outs of the whole-filter benches were raised from 60 to 120 minutes (30 to 60 for the offset bench).

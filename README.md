@@ -31,54 +31,55 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-Every transistor figure below comes from `signoff run signoff/decimator.toml` on commit 9fde69b, the run that .ci/run makes; .ci/run in a clean clone of commit abacaab (the same circuits, benches and open items) gave the same figures. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons.
+The whole-filter figures below come from `signoff run signoff/decimator.toml` in .ci/run on a clean clone of commit 8159c77, whose circuits are those of 80e50d4. That run had finished its run benches, except the burst range at the fast corner, and its alias benches at tt and slow when this was written, and its offset benches had not been reached. The short benches' figures come from `signoff sim` of each bench at each corner on commit 8159c77, and the OTA offset from `signoff sim` with 20 samples on the OTA of commit 6a2dc88, which is unchanged since. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons. Where a row names both ranges, a cell gives the burst range first.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Alias rejection, burst range (50 dB or more) | 59.2 dB | 53.7 dB | 58.2 dB | met |
-| DC gain, burst range (-0.31 to +0.29 dB) | -0.07 dB | -0.12 dB | -0.06 dB | met |
-| DC gain, monitoring range | -0.06 dB | -0.05 dB | -0.01 dB | met |
-| Step error, burst range, slow corner (1 %FS or less) | | 0.72 %FS | | met |
-| Enable settling from sample 32, burst range (1 %FS or less) | 0.49 %FS | 0.34 %FS | 0.50 %FS | met |
-| Enable settling, monitoring range | 0.48 %FS | 0.45 %FS | 0.62 %FS | met |
-| OTA phase margin in the integrating phase (60 deg or more) | 76.2 deg | 75.8 deg | 72.8 deg | met |
-| OTA phase margin in the other phase (60 deg or more) | 64.8 deg | 64.7 deg | 60.8 deg | met |
-| CMFB phase margin (60 deg or more) | 84.4 deg | 83.9 deg | 89.5 deg | met |
-| Output offset, 20 mismatch samples, burst range (mean and 3 sigma within 20 mV) | -9.9 to +9.2 mV | | | met |
-| Output offset, monitoring range | -32.0 to +30.3 mV | | | not met |
-| Supply power, burst range (2600 uW or less) | 1345 uW | | | met |
-| Supply power, monitoring range (100 uW or less) | 43.3 uW | | | met |
-| Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 102 nA | | | met |
-| OA1's phase margin in the drawn integrator (60 deg or more), from `signoff run signoff/integrator_d.toml` | 68.4 deg burst, 72.0 monitoring | 68.2, 70.7 | 65.7, 76.6 | met |
+| Alias rejection, burst range (50 dB or more) | 58.2 dB | 56.0 dB | not finished | met at tt and slow |
+| DC gain, burst range (-0.31 to +0.29 dB) | -0.11 dB | -0.13 dB | not finished | met at tt and slow |
+| DC gain, monitoring range | -0.06 dB | -0.04 dB | +0.08 dB | met |
+| Step error, burst range, slow corner (1 %FS or less) | | 0.39 %FS | | met |
+| Enable settling from sample 32, burst range (1 %FS or less) | 0.45 %FS | 0.45 %FS | not finished | met at tt and slow |
+| Enable settling, monitoring range | 0.44 %FS | 0.43 %FS | 0.54 %FS | met |
+| OTA phase margin in the integrating phase (60 deg or more) | 81.1 deg | 81.3 deg | 81.1 deg | met |
+| OTA phase margin in the other phase (60 deg or more) | 74.5 deg | 73.6 deg | 76.2 deg | met |
+| CMFB phase margin (60 deg or more) | 77.6 deg | 75.0 deg | 80.7 deg | met |
+| Output offset, 20 mismatch samples, both ranges (mean and 3 sigma within 20 mV) | not reached | | | not run on this design |
+| Supply power, burst range (2600 uW or less) | 1409 uW | | | met |
+| Supply power, monitoring range (100 uW or less) | 46.4 uW | | | met |
+| Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 105 nA | | | met |
+| OA1's phase margin in the drawn integrator (60 deg or more), from `signoff run signoff/integrator_d.toml` on 80e50d4 | 82.9, 75.1 deg | 81.8, 74.2 | 83.8, 76.8 | met |
 
 The project's own rows:
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Tap charge-gain spread at the alias frequency (0.1 % or less), burst and monitoring | 0.082 %, 0.1002 % | 0.90 %, 0.028 % | 0.34 %, 1.40 % | not met |
-| Coupling branches' charge gain against the taps (1 % or less) | 0.47 %, 0.09 % | 0.56 %, 0.08 % | 0.48 %, 0.55 % | met |
-| Reference error after the reset (5 mV or less) | 36.5 mV, 12.7 mV | 66.9 mV, 9.7 mV | 19.4 mV, 20.1 mV | not met |
-| Reference start-up (18 periods or less) | 5.1, 2.8 periods | 6.1, 2.8 | 5.0, 3.0 | met |
-| Switch overdrive (100 mV or more) | 28 mV | -139 mV | 201 mV | not met by the CMFB switches |
-| Sample-and-hold outputs from vcmo with the flip open (100 mV or less) | 63 mV, 47 mV | 71 mV, 41 mV | 68 mV, 57 mV | met |
-| Sample-and-hold summing nodes from the rails (0 mV or more) | 98 mV, 77 mV | 127 mV, 101 mV | 73 mV, 47 mV | met |
-| Sample-and-hold held-sample error (3 mV or less) | 1.7 mV, 1.8 mV | 1.7 mV, 1.0 mV | 2.1 mV, 7.6 mV | not met at fast, monitoring |
-| OTA settling time constant (3.3 ns or less) | 1.73 ns | 1.44 ns | 1.64 ns | met |
-| OTA slew rate (60 V/us or more) | 64.7 V/us | 63.4 V/us | 62.0 V/us | met |
+| Tap charge-gain spread at the alias frequency (0.1 % or less), burst, monitoring | 0.082 %, 0.1001 % | 0.90 %, 0.028 % | 0.34 %, 1.40 % | not met |
+| Coupling branches' charge gain against the taps (1 % or less), worst range | 0.48 % | 0.56 % | 0.65 % | met |
+| Reference error after the reset (5 mV or less), burst, monitoring | 11.3 mV, 13.8 mV | 8.4 mV, 9.9 mV | not finished, 21.6 mV | not met |
+| Reference start-up (18 periods or less), burst, monitoring | 5.1, 2.8 periods | 6.1, 2.8 | 5.0, 3.0 | met |
+| Switch overdrive (100 mV or more) | 259 mV | 103 mV | 421 mV | met |
+| CMFB phase gap (50 ps or more) | 234 ps | 502 ps | 81 ps | met |
+| OTA output stack margin at full-scale swing (0 mV or more), worst range | 4.5 mV | 1.9 mV | -16.8 mV (monitoring) | not met at fast |
+| OTA output stack at 1.08 V, fast corner (0 mV or more), burst, monitoring | | | -73.3 mV, -33.5 mV | not met |
+| OTA input offset, 20 samples (mean and 3 sigma within 3 mV), sigma burst, monitoring | 1.70 mV, 1.33 mV | 1.28 to 1.74 mV at slow and fast | | not met |
+| Sample-and-hold outputs from vcmo with the flip open (100 mV or less), worst range | 46.8 mV | 48.8 mV | 68.8 mV | met |
+| Sample-and-hold summing nodes from the rails (0 mV or more), worst range | 56.8 mV | 88.4 mV | 50.2 mV | met |
+| Sample-and-hold held-sample error (3 mV or less), worst range | 1.65 mV | 1.39 mV | 1.90 mV | met |
+| OTA settling time constant (3.3 ns or less) | 0.96 ns | 2.46 ns | 1.16 ns | met |
+| OTA slew rate (60 V/us or more) | 71.0 V/us | 69.7 V/us | 70.8 V/us | met |
 | Retiming gate delay against its enable's arrival (5 ps or less) | 0 ps | 0 ps | 0 ps | met |
-| Planted faults: OTA output load drawn 4 um square; D dummies without their plate ties | caught by pm_hold; caught by LVS | | | met |
+| Planted faults: OTA's NMOS cascodes drawn 3 um long instead of 0.3 um; D dummies without their plate ties | caught by pm_hold (53.9 deg, signoff sim); caught by LVS in .ci/run on 80e50d4 | | | met |
 
-The drawn integrator passes the kit's DRC and LVS (54 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS. Its layout is 335 x 81 um.
+The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS in .ci/run on a clean clone of commit 80e50d4. Its layout is 372.0 x 97.5 um (36274 um2).
 
 The model, the sequencer's own bench and the OpenROAD flow come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
 
-Repairs of the CMFB switches, the CMFB phases and the OTA's output stack are built and run on the branch ota-repairs, and are not merged, because OA1 in the drawn integrator must be redrawn with them first.
-
 ### Skew and crossings
 
-`make skew` (run once on commit fe7b3bd) delays every tap's sampling edge through a bench element in two copies of the filter. The alias rejection at tt is 60.4 dB with equal delays and 50.4 dB with +/-50 ps of skew (as simulated -57 to +51 ps, a fixed pattern of signs), so sampling-edge skew of that size takes up the whole margin over 50 dB.
+`make skew` (run on commit fe7b3bd) delays every tap's sampling edge through a bench element in two copies of the filter. The alias rejection at tt is 60.4 dB with equal delays and 50.4 dB with +/-50 ps of skew (as simulated -57 to +51 ps, a fixed pattern of signs), so sampling-edge skew of that size takes up the whole margin over 50 dB. It was started again on commit 80e50d4, but both alias runs reached the bench's time-out of that commit (60 minutes) with a CI run beside them, so these figures are from before the OTA repairs.
 
-`make crossings` (run once on commit fe7b3bd) runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V. Every row holds there except switch_overdrive (54 mV and 19 mV, the CMFB switches), and in the monitoring range at ff, 105 C, 1.08 V tap_spread (3.55 %), branch_gain (1.13 %) and sample_hold_error (7.4 mV). The phase margins there are 73.1, 61.8 and 90.7 deg (ff, 1.08 V) and 76.0, 64.6 and 83.8 deg (ss, 1.32 V). Passives against transistors were not run.
+`make crossings` (run on commit 80e50d4) runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V. Every row holds at ss, -40 C, 1.32 V. At ff, 105 C, 1.08 V the OTA output stack misses (-73.3 mV in the burst range, -33.5 mV in the monitoring range), and so does tap_spread (0.22 % burst, 3.55 % monitoring), because the taps lose 0.5 to 2.2 % of their charge there through their plate switches. branch_gain, which compares the coupling branches with the taps' mean, reads 1.34 % in the monitoring range there, while the branches themselves deliver 99.92 and 99.86 %. The phase margins there are 81.3, 76.7 and 81.0 deg (ff, 1.08 V) and 81.1, 73.1 and 74.6 deg (ss, 1.32 V), and the switch overdrive is 275 and 251 mV. Passives against transistors were not run.
 
 ### CPU time
 
@@ -97,13 +98,15 @@ Repairs of the CMFB switches, the CMFB phases and the OTA's output stack are bui
 | phase_stage | 3 | 0.1 |
 | switch | 3 | under 0.1 |
 
-The fault's own rerun of the stability bench, the drawn integrator's sign-off and the unit tests are counted only in the total of 475.2 CPU minutes. A whole-filter transient costs about 3.5 to 3.7 CPU seconds a master period on the extracted integrator, with eight runs sharing the machine.
+The fault's own rerun of the stability bench, the drawn integrator's sign-off and the unit tests are counted only in the total of 475.2 CPU minutes.
 
-The step response of the burst range at the typical corner, with the prototype's (doc/step_response.png, from the tt run above):
+The OTA repairs since then made every whole-filter transient slower. In the clean-clone run of 8159c77, with eight runs sharing the machine, each run bench took 36 to 42 minutes of analysis time (2137 to 2536 s) and each alias bench 52 to 54 minutes, against about 19 and 25 minutes in the run of abacaab. Its CPU total was not printed when this was written. The first 64 periods of the burst-range run bench at tt, seven commits side by side on the schematic integrator, took 357 s before the repairs and 481 s on 80e50d4, and most of the step came with the break-before-make CMFB phases.
+
+The step response of the burst range at the typical corner, with the prototype's (doc/step_response.png, made by `make demo` from the sign-off run of 9fde69b, before the OTA repairs):
 
 ![step response](doc/step_response.png)
 
-The spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/alias_spectrum.png, from the same run): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
+The spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/alias_spectrum.png, from the same run of 9fde69b): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
 
 ![alias spectrum](doc/alias_spectrum.png)
 
