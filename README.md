@@ -31,20 +31,20 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-The whole-filter figures below come from `signoff run signoff/decimator.toml` in .ci/run on a clean clone of commit 8159c77, whose circuits are those of 80e50d4. That run had finished its run benches, except the burst range at the fast corner, and its alias benches at tt and slow when this was written, and its offset benches had not been reached. The short benches' figures come from `signoff sim` of each bench at each corner on commit 8159c77, and the OTA offset from `signoff sim` with 20 samples on the OTA of commit 6a2dc88, which is unchanged since. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons. Where a row names both ranges, a cell gives the burst range first.
+The whole-filter figures below come from `signoff run signoff/decimator.toml` in .ci/run on a clean clone of commit 8159c77, whose circuits are those of 80e50d4. That run had finished its alias and run benches when this was written, and 6 of its 40 offset runs. The short benches' figures come from `signoff sim` of each bench at each corner on commit 8159c77, and the OTA offset from `signoff sim` with 20 samples on the OTA of commit 6a2dc88, which is unchanged since. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons. Where a row names both ranges, a cell gives the burst range first.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Alias rejection, burst range (50 dB or more) | 58.2 dB | 56.0 dB | not finished | met at tt and slow |
-| DC gain, burst range (-0.31 to +0.29 dB) | -0.11 dB | -0.13 dB | not finished | met at tt and slow |
+| Alias rejection, burst range (50 dB or more) | 58.2 dB | 56.0 dB | 58.3 dB | met |
+| DC gain, burst range (-0.31 to +0.29 dB) | -0.11 dB | -0.13 dB | -0.11 dB | met |
 | DC gain, monitoring range | -0.06 dB | -0.04 dB | +0.08 dB | met |
 | Step error, burst range, slow corner (1 %FS or less) | | 0.39 %FS | | met |
-| Enable settling from sample 32, burst range (1 %FS or less) | 0.45 %FS | 0.45 %FS | not finished | met at tt and slow |
+| Enable settling from sample 32, burst range (1 %FS or less) | 0.45 %FS | 0.45 %FS | 0.46 %FS | met |
 | Enable settling, monitoring range | 0.44 %FS | 0.43 %FS | 0.54 %FS | met |
 | OTA phase margin in the integrating phase (60 deg or more) | 81.1 deg | 81.3 deg | 81.1 deg | met |
 | OTA phase margin in the other phase (60 deg or more) | 74.5 deg | 73.6 deg | 76.2 deg | met |
 | CMFB phase margin (60 deg or more) | 77.6 deg | 75.0 deg | 80.7 deg | met |
-| Output offset, 20 mismatch samples, both ranges (mean and 3 sigma within 20 mV) | not reached | | | not run on this design |
+| Output offset, 20 mismatch samples, both ranges (mean and 3 sigma within 20 mV) | first 6 monitoring-range samples -2.75 to +2.69 mV | | | not finished |
 | Supply power, burst range (2600 uW or less) | 1409 uW | | | met |
 | Supply power, monitoring range (100 uW or less) | 46.4 uW | | | met |
 | Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 105 nA | | | met |
@@ -56,7 +56,7 @@ The project's own rows:
 |---|---|---|---|---|
 | Tap charge-gain spread at the alias frequency (0.1 % or less), burst, monitoring | 0.082 %, 0.1001 % | 0.90 %, 0.028 % | 0.34 %, 1.40 % | not met |
 | Coupling branches' charge gain against the taps (1 % or less), worst range | 0.48 % | 0.56 % | 0.65 % | met |
-| Reference error after the reset (5 mV or less), burst, monitoring | 11.3 mV, 13.8 mV | 8.4 mV, 9.9 mV | not finished, 21.6 mV | not met |
+| Reference error after the reset (5 mV or less), burst, monitoring | 11.3 mV, 13.8 mV | 8.4 mV, 9.9 mV | 14.5 mV, 21.6 mV | not met |
 | Reference start-up (18 periods or less), burst, monitoring | 5.1, 2.8 periods | 6.1, 2.8 | 5.0, 3.0 | met |
 | Switch overdrive (100 mV or more) | 259 mV | 103 mV | 421 mV | met |
 | CMFB phase gap (50 ps or more) | 234 ps | 502 ps | 81 ps | met |
@@ -100,7 +100,7 @@ The model, the sequencer's own bench and the OpenROAD flow come later; their row
 
 The fault's own rerun of the stability bench, the drawn integrator's sign-off and the unit tests are counted only in the total of 475.2 CPU minutes.
 
-The OTA repairs since then made every whole-filter transient slower. In the clean-clone run of 8159c77, with eight runs sharing the machine, each run bench took 36 to 42 minutes of analysis time (2137 to 2536 s) and each alias bench 52 to 54 minutes, against about 19 and 25 minutes in the run of abacaab. Its CPU total was not printed when this was written. The first 64 periods of the burst-range run bench at tt, seven commits side by side on the schematic integrator, took 357 s before the repairs and 481 s on 80e50d4, and most of the step came with the break-before-make CMFB phases.
+The OTA repairs since then made every whole-filter transient slower. In the clean-clone run of 8159c77, with eight runs sharing the machine, each run bench took 36 to 43 minutes of analysis time (2137 to 2590 s) and each alias bench 52 to 54 minutes and each offset run 16 to 18 minutes, against about 19, 25 and 7 minutes in the run of abacaab. Its CPU total was not printed when this was written, and from these figures it comes to about 1100 CPU minutes, more than two hours on 8 cores. The first 64 periods of the burst-range run bench at tt, seven commits side by side on the schematic integrator, took 357 s before the repairs and 481 s on 80e50d4, and most of the step came with the break-before-make CMFB phases.
 
 The step response of the burst range at the typical corner, with the prototype's (doc/step_response.png, made by `make demo` from the sign-off run of 9fde69b, before the OTA repairs):
 
