@@ -1,8 +1,11 @@
 OTA step response in the OA2 integrating network
 .include cells/ota.spice
+.include cells/ota_wiring.spice
 
 .param vcmx={0.25*vdd} vcmo_v={0.35*vdd}
 .param cf=2.13p csum=0.67p cload=0.92p
+* trunk and bus wiring per side, as extracted in the drawn integrator D
+.param sum_wire=340f out_wire=400f
 .param vstep={0.15*cf/csum}
 .options method=gear reltol=1e-4
 
@@ -16,6 +19,9 @@ Vcmfb2 c2 0 {vdd}
 Iib ib 0 20u
 
 Xota inp inn outp outn ib vcmo c1 c2 vdd vss ota
+Xwiring xota.fp xota.fn xota.gcp xota.gcn xota.cp xota.cn xota.tail xota.nbias xota.vcmfb xota.rep xota.ync
++ xota.pcas xota.ncas xota.sp_top xota.sn_top xota.sp_bot xota.sn_bot xota.bdp xota.bdn xota.btp xota.btn
++ xota.cmfb2_slow vss ota_wiring
 
 * integrator, the input capacitors carry the charge step
 Cfp outp inn {cf}
@@ -24,8 +30,10 @@ Csp inn sp {csum}
 Csn inp sn {csum}
 Vsp sp 0 pulse({vcmx} {vcmx-vstep} 1n 500p 500p 1 2)
 Vsn sn 0 pulse({vcmx} {vcmx+vstep} 1n 500p 500p 1 2)
-Clp outp vcmx {cload}
-Cln outn vcmx {cload}
+Clp outp vcmx {cload + out_wire}
+Cln outn vcmx {cload + out_wire}
+Cwsp inn vcmx {sum_wire}
+Cwsn inp vcmx {sum_wire}
 
 * summing-node DC paths, open over the step
 Rdp outp dp 100meg

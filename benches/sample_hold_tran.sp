@@ -1,6 +1,7 @@
 Sample-and-hold transient
 
 .include cells/phase_driver.spice
+.include cells/ota_wiring.spice
 .include cells/sample_hold.spice
 .include benches/next_stage.spice
 
@@ -70,8 +71,6 @@ Xnext outp outn hold loadp loadn bottomp bottomn vcmo next_stage period={period}
 * set the charge-defined CMFB node at DC only, through a huge inductor
 Bsteer steer 0 v=v(xsh.xamp.nbias) + 10*(0.5*(v(outp) + v(outn)) - v(vcmo))
 Lsteer steer xsh.xamp.vcmfb 1e9
-.nodeset v(outp)={common} v(outn)={common} v(xsh.xamp.gcp)={0.37*vdd} v(xsh.xamp.gcn)={0.37*vdd}
-+ v(xsh.xamp.fp)=0.14 v(xsh.xamp.fn)=0.14
 
 * excursion of the outputs from their common mode, distance of the summing nodes and boost gates from the
 * nearer rail, and the sample as the next stage holds it

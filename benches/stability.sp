@@ -1,7 +1,12 @@
 OTA loop gain in each phase network
 .include cells/ota.spice
+.include cells/ota_wiring.spice
 
 .param vcmx={0.25*vdd} vcmo_v={0.35*vdd}
+
+* wiring per side: the integrator's own trunk and the top-level bus, each as extracted in the drawn
+* integrator D (about 170 fF a summing node and 200 fF an output in the differential half-circuit)
+.param sum_wire=340f out_wire=400f
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -23,6 +28,9 @@ Vnode node 0 dc 0 ac 0
 .subckt loopcase vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node cf=1.5p csum=20f cload=50f
 Bib ib vss i=v(ibset)
 Xota inp inn ap an ib vcmo c1 c2 vdd vss ota
+Xwiring xota.fp xota.fn xota.gcp xota.gcn xota.cp xota.cn xota.tail xota.nbias xota.vcmfb xota.rep xota.ync
++ xota.pcas xota.ncas xota.sp_top xota.sn_top xota.sp_bot xota.sn_bot xota.bdp xota.bdn xota.btp xota.btn
++ xota.cmfb2_slow vss ota_wiring
 
 * series voltage and shunt current injection on both outputs
 Bvp bp mp v=0.5*v(dmv)+v(cmv)
@@ -53,11 +61,12 @@ Bnode vss xota.vcmfb i=v(node)
 .ends loopcase
 
 * networks per use and phase
-Xoa1_int vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum=0.56p cload=0.69p
-Xoa1_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum=20f cload=50f
-Xoa2_int vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=2.13p csum=0.67p cload=0.92p
-Xoa2_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum=20f cload=50f
-Xsh_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=0.6p csum=20f cload=0.55p
+* The sample-and-hold's summing nodes carry its own smaller trunk and its outputs the output bus.
+Xoa1_int vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum={0.56p + sum_wire} cload={0.69p + out_wire}
+Xoa1_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum={sum_wire} cload={out_wire}
+Xoa2_int vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=2.13p csum={0.67p + sum_wire} cload={0.92p + out_wire}
+Xoa2_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum={sum_wire} cload={out_wire}
+Xsh_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=0.6p csum=69f cload={0.55p + out_wire/2}
 
 * open-loop instance held at its operating point by a very slow differential servo
 Bol_ib olib vss i=v(ibset)

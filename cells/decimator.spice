@@ -49,4 +49,90 @@ XCn rightcn leftcn cap_c
 
 * output sample-and-hold
 Xsamplehold out2p out2n outp outn ibias3 vcmo vcmx cmfb1 cmfb2 shtrack shbottom shflip shshort vdd vss sample_hold
+* estimated bus wiring
+* Each bus is taken as long as a trunk of the drawn integrator D and carries what its extraction gives
+* there: 43 fF to vss and 64 fF across a summing-node pair, 78 fF and 60 fF an output pair.
+* network X's 13 tap copies and branch C into OA1
+Cbus_sum1p sum1p vss 43f
+Cbus_sum1n sum1n vss 43f
+Cbus_sum1 sum1p sum1n 64f
+* OA1 to branch A
+Cbus_out1p out1p vss 78f
+Cbus_out1n out1n vss 78f
+Cbus_out1 out1p out1n 60f
+* Y taps and branch A into OA2
+Cbus_sum2p sum2p vss 43f
+Cbus_sum2n sum2n vss 43f
+Cbus_sum2 sum2p sum2n 64f
+* OA2 to branch C, FB and the sample-and-hold
+Cbus_out2p out2p vss 78f
+Cbus_out2n out2n vss 78f
+Cbus_out2 out2p out2n 60f
+* sample-and-hold to the output pins
+Cbus_outp outp vss 78f
+Cbus_outn outn vss 78f
+Cbus_out outp outn 60f
+
+* bias lines and references, as ibias in the drawn integrator
+Cbus_ibias2 ibias2 vss 99f
+Cbus_ibias3 ibias3 vss 99f
+Cbus_vcmx vcmx vss 99f
+Cbus_vcmo vcmo vss 99f
+
+* phase lines, 12 fF each like the common-mode phase lines across the drawn integrator
+Cwire_bottom1a bottom1a vss 12f
+Cwire_top1a top1a vss 12f
+Cwire_bottom2a bottom2a vss 12f
+Cwire_top2a top2a vss 12f
+Cwire_bottom2b bottom2b vss 12f
+Cwire_top2b top2b vss 12f
+Cwire_bottom3a bottom3a vss 12f
+Cwire_top3a top3a vss 12f
+Cwire_bottom3b bottom3b vss 12f
+Cwire_top3b top3b vss 12f
+Cwire_bottom4a bottom4a vss 12f
+Cwire_top4a top4a vss 12f
+Cwire_bottom4b bottom4b vss 12f
+Cwire_top4b top4b vss 12f
+Cwire_bottom5a bottom5a vss 12f
+Cwire_top5a top5a vss 12f
+Cwire_bottom5b bottom5b vss 12f
+Cwire_top5b top5b vss 12f
+Cwire_bottom5c bottom5c vss 12f
+Cwire_top5c top5c vss 12f
+Cwire_bottom6a bottom6a vss 12f
+Cwire_top6a top6a vss 12f
+Cwire_bottom6b bottom6b vss 12f
+Cwire_top6b top6b vss 12f
+Cwire_bottom6c bottom6c vss 12f
+Cwire_top6c top6c vss 12f
+Cwire_dump_single dump_single vss 12f
+Cwire_dump_pair_a dump_pair_a vss 12f
+Cwire_dump_pair_b dump_pair_b vss 12f
+Cwire_dump_triple_a dump_triple_a vss 12f
+Cwire_dump_triple_b dump_triple_b vss 12f
+Cwire_dump_triple_c dump_triple_c vss 12f
+Cwire_ybottoma ybottoma vss 12f
+Cwire_ytopa ytopa vss 12f
+Cwire_ydumpa ydumpa vss 12f
+Cwire_ybottomb ybottomb vss 12f
+Cwire_ytopb ytopb vss 12f
+Cwire_ydumpb ydumpb vss 12f
+Cwire_abottom abottom vss 12f
+Cwire_atop atop vss 12f
+Cwire_adump adump vss 12f
+Cwire_cbottom cbottom vss 12f
+Cwire_ctop ctop vss 12f
+Cwire_cdump cdump vss 12f
+Cwire_shbottom shbottom vss 12f
+Cwire_shtrack shtrack vss 12f
+Cwire_shshort shshort vss 12f
+Cwire_shflip shflip vss 12f
+Cwire_damp damp vss 12f
+Cwire_damplate damplate vss 12f
+Cwire_clear clear vss 12f
+Cwire_reset1 reset1 vss 12f
+Cwire_reset2 reset2 vss 12f
+Cwire_cmfb1 cmfb1 vss 12f
+Cwire_cmfb2 cmfb2 vss 12f
 .ends decimator

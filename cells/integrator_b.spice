@@ -30,12 +30,19 @@ Xresetn sumn vcmx reset vss switch_n w=0.6u l=0.5u
 Xshort outp outn reset vss switch_n w=12u l=0.6u
 
 * estimated wiring
-Cwire_sump sump vss 20f
-Cwire_sumn sumn vss 20f
-Cwire_outp outp vss 30f
-Cwire_outn outn vss 30f
+* Summing nodes and outputs as extracted in the drawn integrator D, the same OTA and array size: 42 fF to
+* vss and 64 fF across a summing-node pair, 77 fF and 60 fF an output pair.
+Cwire_sump sump vss 42f
+Cwire_sumn sumn vss 42f
+Cwire_sum sump sumn 64f
+Cwire_outp outp vss 77f
+Cwire_outn outn vss 77f
+Cwire_out outp outn 60f
 Cwire_dampsump dampsump vss 5f
 Cwire_dampsumn dampsumn vss 5f
 Cwire_dampoutp dampoutp vss 5f
 Cwire_dampoutn dampoutn vss 5f
+Xwiring xota.fp xota.fn xota.gcp xota.gcn xota.cp xota.cn xota.tail xota.nbias xota.vcmfb xota.rep xota.ync
++ xota.pcas xota.ncas xota.sp_top xota.sn_top xota.sp_bot xota.sn_bot xota.bdp xota.bdn xota.btp xota.btn
++ xota.cmfb2_slow vss ota_wiring
 .ends integrator_b

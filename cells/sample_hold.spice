@@ -21,4 +21,15 @@ Xs_short outp outn short vss switch_n w=4u l=0.5u
 * flip the sampling capacitors around the amplifier
 Xs_flip_p outp left_p flip vss switch_n w=10u l=0.5u
 Xs_flip_n outn left_n flip vss switch_n w=10u l=0.5u
+* estimated wiring
+* The summing-node trunks are scaled from the drawn integrator by capacitor area (0.6 against 1.5 pF).
+* The outputs leave the block on the top level's bus.
+Cwire_sum_p sum_p vss 17f
+Cwire_sum_n sum_n vss 17f
+Cwire_sum sum_p sum_n 26f
+Cwire_left_p left_p vss 10f
+Cwire_left_n left_n vss 10f
+Xwiring xamp.fp xamp.fn xamp.gcp xamp.gcn xamp.cp xamp.cn xamp.tail xamp.nbias xamp.vcmfb xamp.rep xamp.ync
++ xamp.pcas xamp.ncas xamp.sp_top xamp.sn_top xamp.sp_bot xamp.sn_bot xamp.bdp xamp.bdn xamp.btp xamp.btn
++ xamp.cmfb2_slow vss ota_wiring
 .ends sample_hold
