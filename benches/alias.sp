@@ -5,6 +5,7 @@ Decimator alias rejection, burst range
 .include cells/network_x.spice
 .include cells/network_y.spice
 .include cells/coupling.spice
+.include cells/ota_wiring.spice
 .include cells/integrator_b.spice
 .include cells/sample_hold.spice
 .include cells/decimator.spice
@@ -13,7 +14,7 @@ Decimator alias rejection, burst range
 .param fast=1
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={4*period}
-.param stop_time={enable_time + 399*period}
+.param stop_time={enable_time + 369*period}
 .param output_rate={1/(3*period)}
 .param alias_frequency={output_rate*(1 + 1/64)}
 .param inband_frequency={output_rate/32}

@@ -5,6 +5,7 @@ Decimator enable, step and power
 .include cells/network_x.spice
 .include cells/network_y.spice
 .include cells/coupling.spice
+.include cells/ota_wiring.spice
 .include cells/integrator_b.spice
 .include cells/sample_hold.spice
 .include cells/decimator.spice
@@ -14,7 +15,7 @@ Decimator enable, step and power
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={4*period}
 .param step_time={enable_time + 156*period + 0.5*period}
-.param disable_time={enable_time + 279*period}
+.param disable_time={enable_time + 243*period}
 .param stop_time={disable_time + 30*period}
 .param common={0.35*vdd}
 .param half_scale=0.15

@@ -46,7 +46,7 @@ def step_plot(run_folder, out):
 
 
 def alias_plot(alias_folder, out):
-    samples, _, _ = burst_samples(alias_folder, "alias.txt", 135)
+    samples, _, _ = burst_samples(alias_folder, "alias.txt", post.ALIAS_SAMPLES)
     record = post.alias_record(samples)
     spectrum = np.abs(np.fft.rfft(record - np.mean(record))) / 32
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)

@@ -14,9 +14,14 @@ ALIAS_AMPLITUDE = 0.15
 INBAND_AMPLITUDE = 0.15
 COLUMNS = ["en", "hold", "loadp", "loadn"]
 
-# run bench: the input steps after this output sample, and the record ends 40 samples later
+# run bench: the input steps after this output sample, and the record ends 28 samples later
 STEP_AFTER_SAMPLE = 52
-RUN_SAMPLES = 92
+RUN_SAMPLES = 80
+
+# alias bench: the fit starts this many output samples after the first one and takes 64
+ALIAS_SETTLING = 50
+ALIAS_FIT = 64
+ALIAS_SAMPLES = 125
 
 # offset bench: read from the first sample that the settling row holds
 OFFSET_LAST_SAMPLE = 35
@@ -44,20 +49,20 @@ def run_figures(folder, fast, vdd):
 
 
 def alias_record(samples):
-    """The 64 samples fitted by the alias measurement, from 60 output periods after the reset ends."""
+    """The samples fitted by the alias measurement, from ALIAS_SETTLING output periods after the reset ends."""
     present = np.nonzero(np.isfinite(samples))[0]
     if len(present) == 0:
         raise ValueError("no output sample was read")
-    first = present[0] + 60
-    record = samples[first:first + 64]
-    if len(record) < 64:
-        raise ValueError(f"the record ends {64 - len(record)} samples short of the fit")
-    print(f"first sample in output period {present[0] + 1}, fit from {first + 1} to {first + 64}")
+    first = present[0] + ALIAS_SETTLING
+    record = samples[first:first + ALIAS_FIT]
+    if len(record) < ALIAS_FIT:
+        raise ValueError(f"the record ends {ALIAS_FIT - len(record)} samples short of the fit")
+    print(f"first sample in output period {present[0] + 1}, fit from {first + 1} to {first + ALIAS_FIT}")
     return record
 
 
 def alias_figures(folder, fast, vdd):
-    samples, _, _ = read_record(folder / "alias.txt", fast, 135, vdd)
+    samples, _, _ = read_record(folder / "alias.txt", fast, ALIAS_SAMPLES, vdd)
     record = alias_record(samples)
     return {"rejection_db": measure.alias_rejection_db(record, ALIAS_AMPLITUDE, INBAND_AMPLITUDE)}
 

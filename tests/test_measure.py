@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from rawtide import measure, prototype
+from rawtide import measure, post, prototype
 
 PERIOD = 1 / prototype.MASTER_RATE[1]
 
@@ -73,7 +73,8 @@ def test_alias_rejection_on_the_prototype_with_the_bench_timing():
     inband_tone = 0.15 * np.sin(2 * np.pi * fs / 32 * time + 1.3)
     outputs = prototype_output(alias_tone + inband_tone)
     first = 8
-    record = outputs[first + 60:first + 124]
+    start = first + post.ALIAS_SETTLING
+    record = outputs[start:start + post.ALIAS_FIT]
     expected = 65.164 - 1.147
     assert measure.alias_rejection_db(record, 0.15, 0.15) == pytest.approx(expected, abs=0.3)
 
@@ -99,7 +100,7 @@ def synthetic_step(gain, offset, latency=measure.LATENCY_PERIODS, sign=1):
     step_time = enable + 156.5 * PERIOD
     response = measure.input_rate_step(4096)
     dc = np.sum(prototype.numerator()) / np.sum(prototype.denominator())
-    read_times = enable + (np.arange(92) * 3 + 2.2) * PERIOD
+    read_times = enable + (np.arange(80) * 3 + 2.2) * PERIOD
     samples = []
     for read in read_times:
         newest = read - latency * PERIOD
