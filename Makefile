@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/decimator.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build capacitors layout drc extract picture test signoff demo crossings skew clean
+.PHONY: all setup build capacitors layout drc extract picture test signoff demo crossings skew monitor_alias clean
 
 all: build
 
@@ -77,6 +77,16 @@ crossings: build
 # alias rejection with +/-50 ps on each tap's sampling edge, against equal delays
 skew: build extract
 	$(PYTHON) -m rawtide.skew --corner tt
+
+# full-scale alias of the monitoring range at the fast corner, on a configuration of its own that CI never runs
+MONITOR_OUT ?= build/signoff/monitor_alias
+monitor_alias: build extract
+	@mkdir -p $(dir $(MONITOR_OUT))
+	@echo "monitor_alias: whole filter at fast in the monitoring range, full-scale tone at 380.6 kHz, in $(MONITOR_OUT)"
+	@signoff sim signoff/monitor_alias.toml monitor_alias --corner fast --at fast=0 --out $(MONITOR_OUT) \
+	  > $(MONITOR_OUT).log 2>&1 || { tail -n 5 $(MONITOR_OUT).log; echo "monitor_alias: the run failed, see $(MONITOR_OUT).log"; exit 1; }
+	@grep "^monitor_alias .*combined_db=" $(MONITOR_OUT).log || { echo "monitor_alias: no figures in $(MONITOR_OUT).log"; exit 1; }
+	@grep -h "^Total analysis time" $(MONITOR_OUT)/spec/monitor_alias/*/run.log
 
 clean:
 	rm -rf build

@@ -131,12 +131,13 @@ The integrator with OA1 and the D array is drawn by a script with the kit's PCel
 | `make picture` | writes doc/integrator_d_layout.png from the GDS |
 | `signoff run signoff/integrator_d.toml` | DRC, LVS, extraction and the phase margin of OA1 inside the drawn integrator |
 
-Two longer runs are make targets outside CI:
+Three longer runs are make targets outside CI:
 
 | Command | What it does |
 |---|---|
 | `make skew` | runs the alias bench at tt twice, with every tap's sampling edge delayed equally and with +/-50 ps of skew in a fixed pattern, and prints both rejections |
 | `make crossings` | runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V and prints their rows |
+| `make monitor_alias` | runs the whole filter at the fast corner in the monitoring range with a full-scale tone at 380.6 kHz, and prints its image at 3.4 kHz, its third-order product at 10.2 kHz and their power sum in dB against the input. You can set MONITOR_OUT to keep the run in another folder. |
 
 ![integrator_d layout](doc/integrator_d_layout.png)
 
@@ -151,6 +152,6 @@ Two longer runs are make targets outside CI:
 | rtl | the sequencer and its phase map |
 | benches | plain ngspice decks, one for each group of rows |
 | rawtide | the solver, the measurements of the transient benches, the plots and the CPU report |
-| signoff | the configuration, the locked limits and the list of open items |
+| signoff | the configurations, the locked limits and the list of open items |
 | tests | pytest, the sequencer trace and the planted faults |
 | doc | the design review, the design failures and the plots |
