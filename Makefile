@@ -83,7 +83,7 @@ MONITOR_OUT ?= build/signoff/monitor_alias
 monitor_alias: build extract
 	@mkdir -p $(dir $(MONITOR_OUT))
 	@echo "monitor_alias: whole filter at fast in the monitoring range, full-scale tone at 380.6 kHz, in $(MONITOR_OUT)"
-	@signoff sim signoff/monitor_alias.toml monitor_alias --corner fast --at fast=0 --out $(MONITOR_OUT) \
+	@signoff sim benches/monitor_alias.toml monitor_alias --corner fast --at fast=0 --out $(MONITOR_OUT) \
 	  > $(MONITOR_OUT).log 2>&1 || { tail -n 5 $(MONITOR_OUT).log; echo "monitor_alias: the run failed, see $(MONITOR_OUT).log"; exit 1; }
 	@grep "^monitor_alias .*combined_db=" $(MONITOR_OUT).log || { echo "monitor_alias: no figures in $(MONITOR_OUT).log"; exit 1; }
 	@grep -h "^Total analysis time" $(MONITOR_OUT)/spec/monitor_alias/*/run.log

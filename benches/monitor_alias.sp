@@ -5,6 +5,7 @@ Decimator alias at full scale, monitoring range
 .include cells/network_x.spice
 .include cells/network_y.spice
 .include cells/coupling.spice
+.include cells/ota_wiring.spice
 .include cells/integrator_b.spice
 .include cells/sample_hold.spice
 .include cells/decimator.spice

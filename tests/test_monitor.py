@@ -136,7 +136,7 @@ def test_deck_matches_the_measurement():
 
 
 def test_bench_stays_out_of_the_ci_configurations():
-    config = (ROOT / "signoff" / "monitor_alias.toml").read_text()
+    config = (ROOT / "benches" / "monitor_alias.toml").read_text()
     assert 'deck = "benches/monitor_alias.sp"' in config
-    for name in ("decimator.toml", "integrator_d.toml"):
-        assert "monitor_alias" not in (ROOT / "signoff" / name).read_text()
+    for path in (ROOT / "signoff").glob("*.toml"):
+        assert "monitor_alias" not in path.read_text(), f"{path.name} would run the bench in CI"
