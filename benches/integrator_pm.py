@@ -1,5 +1,6 @@
 # Phase margin of the drawn integrator
 
+import math
 import os
 import re
 import subprocess
@@ -10,10 +11,12 @@ from pathlib import Path
 # netlist at the output cascodes' drains, where benches/stability.sp opens it at the OTA's pins.
 CASCODE_GATES = {"gcp", "gcn", "pcas"}
 OUTPUTS = {"outp": "brk_p", "outn": "brk_n"}
-BIAS = {"0": "0.625u", "1": "20u"}
+BIAS = {0.0: "0.625u", 1.0: "20u"}
 
-# the two phase networks of OA1, as benches/stability.sp has them
-NETWORKS = {"integrate": ("0.56p", "0.69p"), "hold": ("20f", "50f")}
+# Summing-node and load capacitors of each phase network. In the integrating phase the dumping X taps and
+# branch C load each summing node and the tracking branch A loads each output, and none of them is in the
+# drawn block. The hold phase gets none, because the extraction already holds the wiring on both nodes.
+NETWORKS = {"integrate": ("0.56p", "0.69p"), "hold": (None, None)}
 
 DECK = """OA1 loop gain inside the drawn integrator
 .include {header}
@@ -35,36 +38,7 @@ Vibset ibset 0 {bias}
 Vdmv dmv 0 dc 0 ac 0
 Vdmi dmi 0 dc 0 ac 0
 
-* integrator with its OTA outputs split from the output nets at the cascode drains
-.subckt loopcase vdd vss vcmx vcmo c1 c2 rst ibset dmv dmi csum=20f cload=50f
-Bib ib vss i=v(ibset)
-Xint sump sumn bp bn ib vcmo vcmx c1 c2 rst vdd vss ap an integrator_d
-
-* series voltage and shunt current injection on both outputs
-Bvp bp mp v=0.5*v(dmv)
-Vmp mp ap 0
-Bvn bn mn v=-0.5*v(dmv)
-Vmn mn an 0
-Bip vss bp i=0.5*v(dmi)
-Bin vss bn i=-0.5*v(dmi)
-
-* summing-node and load capacitors of the phase
-Csump sump vcmx {{csum}}
-Csumn sumn vcmx {{csum}}
-Clp bp vcmx {{cload}}
-Cln bn vcmx {{cload}}
-
-* summing nodes have no DC path in the real circuit
-Rdp bp dp 100meg
-Vdp sump dp {{vcmx-vcmo_v}}
-Rdn bn dn 100meg
-Vdn sumn dn {{vcmx-vcmo_v}}
-
-* set the charge-defined CMFB node at DC only, through a huge inductor
-Bsv sv vss v=v({nbias})+10*(0.5*(v(ap)+v(an))-v(vcmo))
-Lsv sv {vcmfb} 1e9
-.ends loopcase
-
+{loopcases}
 {instances}
 
 .control
@@ -97,6 +71,39 @@ foreach c {cases}
 end
 .endc
 .end
+"""
+
+LOOPCASE = """* integrator with its OTA outputs split from the output nets at the cascode drains
+.subckt loopcase_{name} vdd vss vcmx vcmo c1 c2 rst ibset dmv dmi
+Bib ib vss i=v(ibset)
+Xint sump sumn bp bn ib vcmo vcmx c1 c2 rst vdd vss ap an integrator_d
+
+* series voltage and shunt current injection on both outputs
+Bvp bp mp v=0.5*v(dmv)
+Vmp mp ap 0
+Bvn bn mn v=-0.5*v(dmv)
+Vmn mn an 0
+Bip vss bp i=0.5*v(dmi)
+Bin vss bn i=-0.5*v(dmi)
+
+* summing nodes have no DC path in the real circuit
+Rdp bp dp 100meg
+Vdp sump dp {{vcmx-vcmo_v}}
+Rdn bn dn 100meg
+Vdn sumn dn {{vcmx-vcmo_v}}
+
+{capacitors}* set the charge-defined CMFB node at DC only, through a huge inductor
+Bsv sv vss v=v({nbias})+10*(0.5*(v(ap)+v(an))-v(vcmo))
+Lsv sv {vcmfb} 1e9
+.ends loopcase_{name}
+"""
+
+CAPACITORS = """* summing-node and load capacitors of the phase network
+Csump sump vcmx {csum}
+Csumn sumn vcmx {csum}
+Clp bp vcmx {cload}
+Cln bn vcmx {cload}
+
 """
 
 
@@ -140,9 +147,32 @@ def split_outputs(text):
     return "\n".join(lines)
 
 
+def bias_current(fast):
+    """OA1's bias current for the range that SIGNOFF_FAST names, given as 0, 1, 0.0 or 1.0."""
+    try:
+        level = float(fast)
+    except ValueError:
+        raise ValueError(f"fast = {fast!r} is not a number") from None
+    if level not in BIAS:
+        raise ValueError(f"fast = {fast!r} names no range")
+    return BIAS[level]
+
+
+def read_margins(output):
+    """Crossover in MHz and phase margin in degrees of each phase network, from the ngspice log."""
+    found = {case: (float(mhz), float(deg)) for case, mhz, deg in
+             re.findall(r"^case (\w+) crossover_mhz (\S+) margin_deg (\S+)", output, re.M)}
+    if re.search(r"(?m)^(Error|.*Timestep too small)", output) or set(found) != set(NETWORKS):
+        raise ValueError("ngspice failed or found no crossover")
+    if not all(math.isfinite(value) for pair in found.values() for value in pair):
+        raise ValueError("a crossover or margin is not a number")
+    return found
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    fast = os.environ.get("SIGNOFF_FAST", "1")
+    fast = os.environ["SIGNOFF_FAST"]
+    bias = bias_current(fast)
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     extracted = re.search(r"(?m)^\S+ .*\bxota_vcmfb\b", text) is not None
     separator = "_" if extracted else "."
@@ -152,24 +182,29 @@ def main():
     netlist = folder / "split.spice"
     netlist.write_text(split_outputs(text))
 
-    # write one instance for each phase network
-    instances = "\n".join(f"X{name} vdd vss vcmx vcmo c1 c2 rst ibset dmv dmi loopcase csum={csum} cload={cload}"
-                          for name, (csum, cload) in NETWORKS.items())
+    # write one loop and one instance for each phase network
+    loopcases, instances = [], []
+    for name, (csum, cload) in NETWORKS.items():
+        capacitors = CAPACITORS.format(csum=csum, cload=cload) if csum else ""
+        loopcases.append(LOOPCASE.format(name=name, capacitors=capacitors, nbias=f"xint.xota{separator}nbias",
+                                         vcmfb=f"xint.xota{separator}vcmfb"))
+        instances.append(f"X{name} vdd vss vcmx vcmo c1 c2 rst ibset dmv dmi loopcase_{name}")
     deck = folder / "pm.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, bias=BIAS[fast],
-                                nbias=f"xint.xota{separator}nbias", vcmfb=f"xint.xota{separator}vcmfb",
-                                instances=instances, cases=" ".join(NETWORKS)))
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, bias=bias,
+                                loopcases="\n".join(loopcases), instances="\n".join(instances),
+                                cases=" ".join(NETWORKS)))
 
     # run the two injections
     print(f"running the ac analyses at corner {os.environ.get('SIGNOFF_CORNER')}, fast = {fast}")
     log = folder / "pm.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    output = log.read_text(errors="replace")
-    found = dict((case, (float(mhz), float(deg))) for case, mhz, deg in
-                 re.findall(r"^case (\w+) crossover_mhz (\S+) margin_deg (\S+)", output, re.M))
-    if done.returncode or re.search(r"(?m)^(Error|.*Timestep too small)", output) or set(found) != set(NETWORKS):
-        sys.exit(f"ngspice failed or found no crossover; see {log}")
+    try:
+        if done.returncode:
+            raise ValueError(f"ngspice exited with {done.returncode}")
+        found = read_margins(log.read_text(errors="replace"))
+    except ValueError as error:
+        sys.exit(f"{error}; see {log}")
 
     # print both phases and the lower margin
     for case, (mhz, deg) in found.items():
@@ -178,4 +213,5 @@ def main():
     print(f"pm_deg = {min(deg for _, deg in found.values()):.4g}")
 
 
-main()
+if __name__ == "__main__":
+    main()
