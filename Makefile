@@ -54,7 +54,7 @@ signoff: build extract
 	signoff run $(CONFIG)
 
 # whole filter at the typical corner, with its step and alias plots
-demo: setup build
+demo: setup build extract
 	signoff sim $(CONFIG) run --corner tt --at fast=1
 	signoff sim $(CONFIG) alias --corner tt
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
