@@ -36,8 +36,10 @@ drc: layout
 
 # extracted integrator with its fingers merged, which the whole-filter benches simulate
 # Magic gives one device a finger, which made each whole-filter run about 45 % slower.
+# The merged netlist is taken out of the configuration with -D merged=, because signoff extract hands
+# back a cell's own extraction where the configuration names one, and Magic's netlist is needed here.
 extract: layout
-	signoff extract signoff/integrator_d.toml integrator_d
+	signoff extract -D merged= signoff/integrator_d.toml integrator_d
 	$(PYTHON) -m rawtide.fingers build/extracted/integrator_d.spice build/extracted/integrator_d_fingers.spice
 
 # picture of the drawn integrator for the documents
