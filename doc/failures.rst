@@ -149,6 +149,29 @@ Each branch now lifts its left plates through a 1.5 um square cap_cmim from an i
 
 The X taps lose up to 1.1 % at that corner by the same mechanism (push 0.12 to 0.19 V), which is behind their spread there. A trial copy with a 1.14 um square lift on every tap read 99.96 to 100.09 % for the taps from 29 to 73 fF, but 100.66 % for the 6.5 fF tap and 101.9 % for the Y tap, since the smallest MIM of the kit lifts those too far, and the added load moved the 6.5 fF tap's delay by 76 ps at tt in the burst range. The taps keep their plates as they are (row tap_spread, open).
 
+Phase margin of the drawn integrator judged on another netlist
+--------------------------------------------------------------
+
+The row pm_drawn simulated Magic's netlist with a device a finger (237 MOSFETs), while every whole-filter bench simulates the merged one (49 devices). The same bench put OA1's crossover 6 to 10 % apart on the two netlists and its margin up to 2.2 deg apart. Runs that merged one group of fingers at a time place most of it in the NMOS output cascodes (twelve 10/0.3 um fingers a side). The kit's model gives both forms the same current, but near the operating point at tt each output sees 81 fF from the twelve fingers and 59 fF from one ng=12 device. The bench also loaded the hold network with the stability bench's 20 fF and 50 fF wire estimates on top of the extracted wiring.
+
+The integrator's configuration now names the merged netlist as its own extraction, as the decimator's does, and the hold network gets no capacitor of its own. `make extract` takes that name out with -D merged=, because signoff extract hands back a cell's own extraction where one is named. pm_drawn on both netlists (signoff sim of commit 508adf9, burst range first):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - slow
+     - fast
+   * - Merged (49 devices)
+     - 80.7, 74.7 deg
+     - 79.7, 74.0 deg
+     - 81.6, 75.9 deg
+   * - A device a finger (237)
+     - 82.8, 74.7 deg
+     - 81.7, 73.7 deg
+     - 83.8, 76.5 deg
+
 Open failures
 -------------
 

@@ -48,7 +48,7 @@ The whole-filter figures below come from `signoff run signoff/decimator.toml` in
 | Supply power, burst range (2600 uW or less) | 1409 uW | | | met |
 | Supply power, monitoring range (100 uW or less) | 46.4 uW | | | met |
 | Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 105 nA | | | met |
-| OA1's phase margin in the drawn integrator (60 deg or more), from `signoff run signoff/integrator_d.toml` on 80e50d4 | 82.9, 75.1 deg | 81.8, 74.2 | 83.8, 76.8 | met |
+| OA1's phase margin in the drawn integrator (60 deg or more), from `signoff run signoff/integrator_d.toml` on 508adf9 | 80.7, 74.7 deg | 79.7, 74.0 | 81.6, 75.9 | met |
 
 The project's own rows:
 
@@ -71,7 +71,7 @@ The project's own rows:
 | Retiming gate delay against its enable's arrival (5 ps or less) | 0 ps | 0 ps | 0 ps | met |
 | Planted faults: OTA's NMOS cascodes drawn 3 um long instead of 0.3 um; D dummies without their plate ties | caught by pm_hold (53.9 deg, signoff sim); caught by LVS in .ci/run on 80e50d4 | | | met |
 
-The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS in .ci/run on a clean clone of commit 80e50d4. Its layout is 372.0 x 97.5 um (36274 um2).
+The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS on commit 508adf9. Its phase margin is judged on the same merged netlist as the whole filter, and the bench adds only the network capacitors of the integrating phase. On Magic's netlist with a device a finger the same bench reads 2.0 to 2.2 deg more in the burst range and stays within 0.6 deg in the monitoring range. Its layout is 372.0 x 97.5 um (36274 um2).
 
 The model, the sequencer's own bench and the OpenROAD flow come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
 
@@ -118,7 +118,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs the whole filter at the typical corner (step in the burst range, then the alias bench) and writes doc/step_response.png and doc/alias_spectrum.png |
+| `make demo` | draws and extracts the integrator, then runs the whole filter at the typical corner (step in the burst range, then the alias bench) and writes doc/step_response.png and doc/alias_spectrum.png |
 | `make test` | runs the unit tests (pytest), then `signoff run signoff/integrator_d.toml` and `signoff run signoff/decimator.toml`, the test command of CI (.ci/run) |
 
 The integrator with OA1 and the D array is drawn by a script with the kit's PCells, and every bench of the whole filter simulates its extracted netlist:
@@ -129,7 +129,7 @@ The integrator with OA1 and the D array is drawn by a script with the kit's PCel
 | `make drc` | runs the kit's KLayout DRC on it on one thread and fails on any violation |
 | `make extract` | extracts it with `signoff extract` and merges each device's fingers (rawtide/fingers.py) into build/extracted/integrator_d_fingers.spice, the netlist that the whole-filter benches simulate |
 | `make picture` | writes doc/integrator_d_layout.png from the GDS |
-| `signoff run signoff/integrator_d.toml` | DRC, LVS, extraction and the phase margin of OA1 inside the drawn integrator |
+| `signoff run signoff/integrator_d.toml` | DRC, LVS, extraction and the phase margin of OA1 inside the drawn integrator, on the merged netlist of `make extract`, which must run first |
 
 Two longer runs are make targets outside CI:
 
