@@ -56,9 +56,16 @@ signoff: build extract
 	signoff run $(CONFIG)
 
 # whole filter at the typical corner, with its step and alias plots
+# signoff sim exits non-zero on every missed row, open ones and the monitoring-range rows that the burst run
+# feeds here included, so each run is judged by its log instead: a row left unmeasured stops the demo.
+demo_check = if grep -q "not measured" $(1) || ! grep -q "^row" $(1); then \
+	  echo "demo: a bench gave no figure, see $(1)"; exit 1; fi
 demo: setup build extract
-	signoff sim $(CONFIG) run --corner tt --at fast=1
-	signoff sim $(CONFIG) alias --corner tt
+	@mkdir -p build/demo
+	signoff sim $(CONFIG) run --corner tt --at fast=1 2>&1 | tee build/demo/run.log
+	@$(call demo_check,build/demo/run.log)
+	signoff sim $(CONFIG) alias --corner tt 2>&1 | tee build/demo/alias.log
+	@$(call demo_check,build/demo/alias.log)
 	$(PYTHON) -m rawtide.plots build/signoff/decimator.sim.run build/signoff/decimator.sim.alias doc
 
 # shortest bench of each block at the crossings of the ranges: fast and hot at low supply, slow and cold at high supply

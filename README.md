@@ -121,6 +121,8 @@ Two commands do all the set-up on a fresh machine:
 | `make demo` | draws and extracts the integrator, then runs the whole filter at the typical corner (step in the burst range, then the alias bench) and writes doc/step_response.png and doc/alias_spectrum.png |
 | `make test` | runs the unit tests (pytest), then `signoff run signoff/integrator_d.toml` and `signoff run signoff/decimator.toml`, the test command of CI (.ci/run) |
 
+`make demo` prints the rows that its two runs feed, with the burst range forced on every row of the run bench, so a missed row there is no verdict. It stops only where a bench gave no figure.
+
 The integrator with OA1 and the D array is drawn by a script with the kit's PCells, and every bench of the whole filter simulates its extracted netlist:
 
 | Command | What it does |
