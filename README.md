@@ -129,7 +129,7 @@ The integrator with OA1 and the D array is drawn by a script with the kit's PCel
 |---|---|
 | `make layout` | writes build/layout/integrator_d.gds |
 | `make drc` | runs the kit's KLayout DRC on it on one thread and fails on any violation |
-| `make extract` | extracts it with `signoff extract` and merges each device's fingers (rawtide/fingers.py) into build/extracted/integrator_d_fingers.spice, the netlist that the whole-filter benches simulate |
+| `make extract` | extracts it with `signoff extract` and merges each device's fingers (rawtide/fingers.py) into build/extracted/integrator_d_fingers.spice, the netlist that the whole-filter benches and pm_drawn simulate |
 | `make picture` | writes doc/integrator_d_layout.png from the GDS |
 | `signoff run signoff/integrator_d.toml` | DRC, LVS, extraction and the phase margin of OA1 inside the drawn integrator, on the merged netlist of `make extract`, which must run first |
 
