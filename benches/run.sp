@@ -11,6 +11,10 @@ Decimator enable, step and power
 .include cells/decimator.spice
 .include benches/next_stage.spice
 
+* KLU for this large matrix only: it leaves the held samples as they are and saves about 4 % of the CPU time,
+* while it slowed the small switched-capacitor benches many times over
+.options klu
+
 .param fast=1
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={4*period}

@@ -1,4 +1,4 @@
-"""CPU time of every bench in a sign-off run"""
+"""Simulation time of every bench in a sign-off run"""
 
 import argparse
 import re
@@ -10,7 +10,10 @@ ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", 
 
 
 def bench_seconds(folder):
-    """ngspice analysis seconds of every run under a sign-off folder, summed by bench."""
+    """ngspice analysis seconds of every run under a sign-off folder, summed by bench.
+
+    ngspice reports elapsed time, not CPU time, so the sum is the bench's CPU time only while no more runs
+    than cores share the machine, as in a sign-off run with one job a core."""
     totals = defaultdict(float)
     runs = defaultdict(int)
     unread = []
@@ -28,7 +31,7 @@ def bench_seconds(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="print the CPU minutes of every bench of a sign-off run")
+    parser = argparse.ArgumentParser(description="print the analysis minutes of every bench of a sign-off run")
     parser.add_argument("folder", help="the run's folder, such as build/signoff/decimator")
     args = parser.parse_args(argv)
     totals, runs, unread = bench_seconds(args.folder)
@@ -38,8 +41,8 @@ def main(argv=None):
         print(f"no ngspice run log with an analysis time under {args.folder}")
         return 1
     for bench in sorted(totals):
-        print(f"cpu: {bench:12s} {runs[bench]:3d} runs {totals[bench] / 60:8.1f} CPU minutes")
-    print(f"cpu: all benches {sum(totals.values()) / 60:.1f} CPU minutes of ngspice analysis")
+        print(f"cpu: {bench:12s} {runs[bench]:3d} runs {totals[bench] / 60:8.1f} minutes of analysis")
+    print(f"cpu: all benches {sum(totals.values()) / 60:.1f} minutes of ngspice analysis, one run a core")
     return 0
 
 

@@ -23,8 +23,10 @@ ALIAS_SETTLING = 50
 ALIAS_FIT = 64
 ALIAS_SAMPLES = 125
 
-# offset bench: read from the first sample that the settling row holds
-OFFSET_LAST_SAMPLE = 35
+# offset bench: read where the slow tail after enable (about 0.9 an output sample, which vcmx shows too)
+# has left less than 1 % of the settled offset
+OFFSET_FIRST_SAMPLE = 60
+OFFSET_LAST_SAMPLE = 63
 
 
 def read_record(path, fast, count, vdd):
@@ -69,7 +71,7 @@ def alias_figures(folder, fast, vdd):
 
 def offset_figures(folder, fast, vdd):
     samples, _, _ = read_record(folder / "offset.txt", fast, OFFSET_LAST_SAMPLE, vdd)
-    return {"offset_mv": 1000 * measure.window_mean(samples, 32, OFFSET_LAST_SAMPLE)}
+    return {"offset_mv": 1000 * measure.window_mean(samples, OFFSET_FIRST_SAMPLE, OFFSET_LAST_SAMPLE)}
 
 
 TAP_NAMES = ["x1", "x2", "x3", "x4", "x5", "x6", "y0", "a", "c"]
