@@ -68,7 +68,75 @@ Every monitoring-range transient at the typical and slow corners stopped at a ri
 Solver and sequencer settings that did not hold
 -----------------------------------------------
 
-KLU saved about 6 % on a whole-filter run but made the bias bench sixty times slower in the burst range, with a fifth of its timepoints rejected, so the benches use the default solver. A sequencer output delay of 200 ps instead of 1 ns stopped alias runs with "time reversal in Icarus Shim VPI" after rejected timesteps, so the co-simulation keeps 1 ns.
+KLU saved about 6 % on a whole-filter run but made the bias bench sixty times slower in the burst range, with a fifth of its timepoints rejected, so the short benches use the default solver and only the whole-filter decks select KLU (see below). A sequencer output delay of 200 ps instead of 1 ns stopped alias runs with "time reversal in Icarus Shim VPI" after rejected timesteps, so the co-simulation keeps 1 ns.
+
+Every candidate for a cheaper whole-filter run was held to one test: the output samples of a 110-period run (the run bench cut after 35 output samples, +150 mV held through enable) against the same run at reltol 2e-4, at every corner in both ranges. The decks were made by ``signoff sim`` of the run bench on commit 6447553, which carries the estimated wire loads, and run alone with ngspice outside the project. The table gives the largest difference over the 27 samples that each run holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - tt, burst
+     - tt, monitoring
+     - slow, burst
+     - slow, monitoring
+     - fast, burst
+     - fast, monitoring
+     - CPU against the present settings
+   * - present (gear, reltol 1e-3, xtrtol 7, guard source)
+     - 0.257 mV
+     - 0.284 mV
+     - 0.120 mV
+     - 0.171 mV
+     - 0.274 mV
+     - 0.483 mV
+     -
+   * - KLU
+     - 0.257 mV
+     - 0.284 mV
+     - 0.120 mV
+     - 0.172 mV
+     - 0.274 mV
+     - 0.482 mV
+     - factor and solve 4.5 % of the load time instead of 10.7 %
+   * - chgtol 3e-14, KLU
+     - 0.339 mV
+     - 0.451 mV
+     - 0.349 mV
+     - 0.459 mV
+     - 0.214 mV
+     - 0.746 mV
+     - about 30 % less
+   * - chgtol 3e-14, KLU, no guard, abstol 1e-10
+     - 0.602 mV
+     - stopped after 11 samples
+     - 0.525 mV
+     - 0.736 mV
+     - 0.309 mV
+     - 1.246 mV
+     - about 40 % less
+   * - the same with trap integration
+     - 0.913 mV
+     - 1.110 mV
+     - 0.257 mV
+     - stopped after 6 samples
+     - 0.866 mV
+     - 2.135 mV
+     - about 55 % less
+
+Over 110 periods even the present settings sit 0.12 to 0.48 mV from the reltol 2e-4 run, more than the 0.09 mV seen over 44 periods, so no setting met a bound of 0.1 mV. KLU is kept in the whole-filter decks only, because its samples differ from the present settings' by 1 uV at most at every corner in both ranges. chgtol 3e-14 doubles the distance in five of the six cases and is not used. Without the guard source, a monitoring-range run stopped with a collapsed timestep at tt and at the slow corner, so the guard stays. The runs side by side on 8 cores here cost 3 % more CPU each than one run alone (eight copies of a 44-period run, 81 s alone and 81 to 84 s each side by side), so the sign-off keeps one job a core.
+
+Offset read before the filter had settled
+-----------------------------------------
+
+The offset bench read the mean of output samples 32 to 35. Two mismatch samples in each range at tt, run to sample 80 (``signoff sim`` of a copy of commit 59f9849 with the record lengthened), settled at -3.27 to +2.83 mV, and samples 32 to 35 read 3.2 to 12.3 % more in magnitude. The output approaches its offset with a tail of about 0.905 an output sample in both ranges, far slower than the loop's own poles (0.84), and vcmx and OA1's common-mode control show the same tail (a run with those nodes saved). A fit of the loop's pole pair over windows ending by sample 29 missed by 7 to 34 %, and fits with a third, free pole gave 0.4 to 56 % over windows ending by sample 35, so the bench now reads the mean of samples 60 to 63, within 0.2 to 0.8 % of the mean of samples 65 to 80. The record grows from 110 to 194 master periods. The tail's source, charge that the filter moves through vcmx and the summing nodes' common mode after the release, belongs to the reference repair that reference_error asks for.
+
+Wire loads of the drawing
+-------------------------
+
+The extraction of the drawn integrator gave about 170 fF a summing node and 200 fF an output in the differential half-circuit, against the 20 and 30 fF that the schematic blocks carried. Every block that stays schematic now carries estimates taken from that extraction: integrator B the same trunks as D (42 fF to vss and 64 fF across a summing-node pair, 77 and 60 fF an output pair), the sample-and-hold its summing-node trunks scaled by capacitor area, and the schematic OTAs each inner net's extracted capacitance (cells/ota_wiring.spice, connected by hierarchical node names because the OTA schematic is also the drawn integrator's LVS source). The top level carries a bus as long as one of D's trunks for each summing-node pair and output pair between blocks, 99 fF on each bias line and reference, and 12 fF on each phase line. The whole filter at the slow corner in the burst range then read a DC gain of -0.18 dB (against -0.13 dB) and a step error of 0.52 %FS (against 0.39 %FS). The OTA in OA2's network, now with 340 fF of summing-node and 400 fF of output wiring a side, slewed at 52.6 V/us at the slow corner against the plan's 60 V/us.
+
+With those loads the sample-and-hold bench stopped at its first time step at the slow corner in the burst range ("timestep too small" at 0.2 ps). Removing any one wiring capacitor, or moving the first clock edge by 1 ps, let it run, so the failure sat at the operating point and not in the circuit. The bench started from nodesets on the OTA's outputs, cascode gates and fold nodes. Without them the operating point converges at every corner in both ranges, the first step passes, and the bench reads as before (sample_hold_error 0.42 to 2.07 mV).
 
 Sample-and-hold OTA without feedback
 ------------------------------------
