@@ -8,6 +8,7 @@ Bias cell references, pin currents and power-down
 .param stop_time={disable_time + 30*period}
 .param vcmo_nominal={0.35*vdd}
 .param vcmx_nominal={0.25*vdd}
+.param fast_pin_ratio={fast > 0.5 ? 1.25 : 1}
 
 * Drive supplies and reference current
 vsupply vdd 0 {vdd}
@@ -79,9 +80,10 @@ vswept3 swept_pin swept3 0
 * Pass the period and supply to the control block
 vperiod period_value 0 {period}
 vsupply_value supply_value 0 {vdd}
+vratio_value ratio_value 0 {fast_pin_ratio}
 
-.save v(en) v(vcmo) v(vcmx) v(xbias.vcmo_set) v(xbias.vcmx_set) v(period_value) v(supply_value)
-+ i(vcell_supply) i(vtail1) i(vsense1) i(vsense2) i(vsense3) i(vswept1)
+.save v(en) v(vcmo) v(vcmx) v(xbias.vcmo_set) v(xbias.vcmx_set) v(period_value) v(supply_value) v(ratio_value)
++ i(vcell_supply) i(vtail1) i(vsense1) i(vsense2) i(vsense3) i(vswept1) i(vswept2)
 .tran {period/50} {stop_time} 0 {period/50}
 
 .control
@@ -90,6 +92,7 @@ echo "bias: transient from power-down"
 run
 let t_period = v(period_value)[0]
 let vdd_value = v(supply_value)[0]
+let pin_ratio = v(ratio_value)[0]
 let t_en = 6*t_period
 let t_release = 26*t_period
 let t_off = 56*t_period
@@ -126,16 +129,23 @@ let vcmo_set_offset_mv = 1000*(vcmo_set_mean - 0.35*vdd_value)
 let vcmx_set_offset_mv = 1000*(vcmx_set_mean - 0.25*vdd_value)
 
 * Measure the pin currents while running
+* Pins 2 and 3 have 40 burst fingers against the 32 of pin 1, so the spread is taken after dividing
+* their currents by that ratio in the burst range.
 meas tran on1 avg i(vsense1) from=$&t_release to=$&t_off
 meas tran on2 avg i(vsense2) from=$&t_release to=$&t_off
 meas tran on3 avg i(vsense3) from=$&t_release to=$&t_off
 meas tran cell_on avg i(vcell_supply) from=$&t_release to=$&t_off
-let ib_ua = 1e6*(on1 + on2 + on3)/3
-let spread12 = abs(on1 - on2)
-let spread23 = abs(on2 - on3)
-let spread13 = abs(on1 - on3)
+let ib1_ua = 1e6*on1
+let ib2_ua = 1e6*on2
+let ib3_ua = 1e6*on3
+let scaled2 = on2/pin_ratio
+let scaled3 = on3/pin_ratio
+let ib_scaled_ua = 1e6*(on1 + scaled2 + scaled3)/3
+let spread12 = abs(on1 - scaled2)
+let spread23 = abs(scaled2 - scaled3)
+let spread13 = abs(on1 - scaled3)
 let spread_a = (spread12 + spread23 + abs(spread12 - spread23))/2
-let ib_spread_pct = 100*(spread_a + spread13 + abs(spread_a - spread13))/2/(ib_ua*1e-6)
+let ib_spread_pct = 100*(spread_a + spread13 + abs(spread_a - spread13))/2/(ib_scaled_ua*1e-6)
 let cell_power_uw = 1e6*cell_on*vdd_value
 let ib1_error = abs(i(vsense1)/on1 - 1)
 meas tran ib1_settled when ib1_error=0.01 cross=last from=$&t_en to=$&t_last
@@ -158,14 +168,17 @@ let tail_on_ua = 1e6*tail_on
 echo "bias: transient results"
 print reference_error_mv vcmo_error_mv vcmx_error_mv vcmo_offset_mv vcmx_offset_mv
 print reference_rise_periods ib_settle_periods vcmo_set_offset_mv vcmx_set_offset_mv
-print ib_ua ib_spread_pct cell_power_uw cell_off_na pin_off_na tail_on_ua tail_off_na
+print ib1_ua ib2_ua ib3_ua ib_spread_pct cell_power_uw cell_off_na pin_off_na tail_on_ua tail_off_na
 
-* Sweep the pin voltage
+* Sweep the pin voltage of a 32-finger and a 40-finger pin
 echo "bias: pin sweep"
 dc vsweep 0 1 0.02
-let swept_mean = mean(i(vswept1))
-let pin_error_pct = 100*vecmax(abs(i(vswept1)/swept_mean - 1))
-print pin_error_pct
+let swept1_mean = mean(i(vswept1))
+let swept2_mean = mean(i(vswept2))
+let pin1_error_pct = 100*vecmax(abs(i(vswept1)/swept1_mean - 1))
+let pin2_error_pct = 100*vecmax(abs(i(vswept2)/swept2_mean - 1))
+let pin_error_pct = (pin1_error_pct + pin2_error_pct + abs(pin1_error_pct - pin2_error_pct))/2
+print pin1_error_pct pin2_error_pct pin_error_pct
 rusage
 * Leave before ngspice runs the .tran card a second time after this block.
 quit

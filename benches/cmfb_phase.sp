@@ -29,8 +29,9 @@ Xdriver vdd 0 clk idle idle idle idle idle idle idle idle
 + hold damp damplate clear reset1 reset2 cmfb1 cmfb2 phase_driver
 
 * Load both phases with the three OTAs, each in a closed loop
-.subckt load vdd vss vcmx vcmo cmfb1 cmfb2
-Bbias ib vss i=20u
+* OA1 runs at 20 uA, OA2 and the sample-and-hold at 25 uA.
+.subckt load vdd vss vcmx vcmo cmfb1 cmfb2 current=20u
+Bbias ib vss i={current}
 Xota inp inn outp outn ib vcmo cmfb1 cmfb2 vdd vss ota
 Cfp outp inn 1.5p
 Cfn outn inp 1.5p
@@ -40,8 +41,8 @@ Rdp outp inn 100meg
 Rdn outn inp 100meg
 .ends load
 Xload1 vdd 0 vcmx vcmo cmfb1 cmfb2 load
-Xload2 vdd 0 vcmx vcmo cmfb1 cmfb2 load
-Xload3 vdd 0 vcmx vcmo cmfb1 cmfb2 load
+Xload2 vdd 0 vcmx vcmo cmfb1 cmfb2 load current=25u
+Xload3 vdd 0 vcmx vcmo cmfb1 cmfb2 load current=25u
 
 * start the OTAs near their operating point, as the other OTA benches do
 .nodeset v(xload1.outp)={0.35*vdd} v(xload1.outn)={0.35*vdd} v(xload1.inp)={0.25*vdd} v(xload1.inn)={0.25*vdd}

@@ -16,7 +16,7 @@ Vcmx vcmx 0 {vcmx}
 Vcmo vcmo 0 {vcmo_v}
 Vcmfb1 c1 0 0
 Vcmfb2 c2 0 {vdd}
-Iib ib 0 20u
+Iib ib 0 25u
 
 Xota inp inn outp outn ib vcmo c1 c2 vdd vss ota
 Xwiring xota.fp xota.fn xota.gcp xota.gcn xota.cp xota.cn xota.tail xota.nbias xota.vcmfb xota.rep xota.ync
@@ -52,17 +52,17 @@ set noaskquit
 save outp outn vdd#branch
 
 * supply current in both ranges
-foreach ib 20u 0.625u
+foreach ib 25u 0.625u
   alter @iib[dc] = $ib
   op
   let isup = -1e6*i(vdd)
-  if $ib = 20u
+  if $ib = 25u
     echo "supply_burst_ua = $&isup"
   else
     echo "supply_monitor_ua = $&isup"
   end
 end
-alter @iib[dc] = 20u
+alter @iib[dc] = 25u
 
 * step response in the burst range
 echo stepping the output by 0.3 V

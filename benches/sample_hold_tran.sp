@@ -17,7 +17,7 @@ Sample-and-hold transient
 Vdd vdd 0 {vdd}
 Vcmx vcmx 0 {0.25*vdd}
 Vcmo vcmo 0 {common}
-Ibias ibias 0 {fast > 0.5 ? 20u : 0.625u}
+Ibias ibias 0 {fast > 0.5 ? 25u : 0.625u}
 
 * clock through 50 Ohm, with breakpoints inside every rising edge
 Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})

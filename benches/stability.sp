@@ -15,7 +15,12 @@ Vcmx vcmx 0 {vcmx}
 Vcmo vcmo 0 {vcmo_v}
 Vcmfb1 c1 0 0
 Vcmfb2 c2 0 {vdd}
-Vibset ibset 0 20u
+
+* OTA bias currents, one a bias pin
+* OA1 keeps 20 uA in the burst range, and OA2 and the sample-and-hold run at 25 uA.
+Vib1 ib1 0 20u
+Vib2 ib2 0 25u
+Vib3 ib3 0 25u
 
 * injection controls
 Vdmv dmv 0 dc 0 ac 0
@@ -62,14 +67,15 @@ Bnode vss xota.vcmfb i=v(node)
 
 * networks per use and phase
 * The sample-and-hold's summing nodes carry its own smaller trunk and its outputs the output bus.
-Xoa1_int vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum={0.56p + sum_wire} cload={0.69p + out_wire}
-Xoa1_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum={sum_wire} cload={out_wire}
-Xoa2_int vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=2.13p csum={0.67p + sum_wire} cload={0.92p + out_wire}
-Xoa2_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=1.5p csum={sum_wire} cload={out_wire}
-Xsh_hold vdd vss vcmx vcmo c1 c2 ibset dmv cmv dmi cmi node loopcase cf=0.6p csum=69f cload={0.55p + out_wire/2}
+Xoa1_int vdd vss vcmx vcmo c1 c2 ib1 dmv cmv dmi cmi node loopcase cf=1.5p csum={0.56p + sum_wire} cload={0.69p + out_wire}
+Xoa1_hold vdd vss vcmx vcmo c1 c2 ib1 dmv cmv dmi cmi node loopcase cf=1.5p csum={sum_wire} cload={out_wire}
+Xoa2_int vdd vss vcmx vcmo c1 c2 ib2 dmv cmv dmi cmi node loopcase cf=2.13p csum={0.67p + sum_wire} cload={0.92p + out_wire}
+Xoa2_hold vdd vss vcmx vcmo c1 c2 ib2 dmv cmv dmi cmi node loopcase cf=1.5p csum={sum_wire} cload={out_wire}
+Xsh_hold vdd vss vcmx vcmo c1 c2 ib3 dmv cmv dmi cmi node loopcase cf=0.6p csum=69f cload={0.55p + out_wire/2}
 
 * open-loop instance held at its operating point by a very slow differential servo
-Bol_ib olib vss i=v(ibset)
+* It runs at each bias current of the range in turn.
+Iol_ib olib vss 20u
 Xol olp oln olop olon olib vcmo c1 c2 vdd vss ota
 Vol_ac olac 0 dc 0 ac 0
 Vol_target oltarget 0 0
@@ -99,13 +105,19 @@ Lol_sv olsv xol.vcmfb 1e9
 .control
 set noaskquit
 foreach ib 20u 0.625u
-  alter @vibset[dc] = $ib
   if $ib = 20u
     set range = burst
+    set ib_fast = 25u
+    set currents = ( 20u 25u )
   else
     set range = monitoring
+    set ib_fast = $ib
+    set currents = ( $ib )
   end
-  echo "running $range range, ibias = $ib"
+  alter @vib1[dc] = $ib
+  alter @vib2[dc] = $ib_fast
+  alter @vib3[dc] = $ib_fast
+  echo "running $range range, $ib for OA1, $ib_fast for OA2 and the sample-and-hold"
 
   * differential loop, voltage then current injection
   alter @vdmv[acmag] = 1
@@ -188,30 +200,33 @@ foreach ib 20u 0.625u
   end
 
   * open-loop DC gain, at rest and with the outputs at the swing limits
-  alter @vol_ac[acmag] = 1
-  foreach vd 0 0.3
-    alter @vol_target[dc] = $vd
-    ac lin 1 1 1
-    let gain = db((v(olop)-v(olon))/(v(olp)-v(oln)))
-    let gain = real(gain)
-    if $vd = 0
-      echo "case $range"
-      echo "dc_gain_db = $&gain"
-    else
-      echo "case $range"
-      echo "dc_gain_swing_db = $&gain"
+  foreach ol_current $currents
+    alter @iol_ib[dc] = $ol_current
+    alter @vol_ac[acmag] = 1
+    foreach vd 0 0.3
+      alter @vol_target[dc] = $vd
+      ac lin 1 1 1
+      let gain = db((v(olop)-v(olon))/(v(olp)-v(oln)))
+      let gain = real(gain)
+      if $vd = 0
+        echo "case $range at $ol_current"
+        echo "dc_gain_db = $&gain"
+      else
+        echo "case $range at $ol_current"
+        echo "dc_gain_swing_db = $&gain"
+      end
     end
+    op
+    let nmargin = 1000*min(vecmin(@n.xol.xmn_cas_n.nsg13_lv_nmos[vds]-@n.xol.xmn_cas_n.nsg13_lv_nmos[vdss]), vecmin(@n.xol.xmn_fix_n.nsg13_lv_nmos[vds]-@n.xol.xmn_fix_n.nsg13_lv_nmos[vdss]))
+    let pmargin = 1000*min(vecmin(@n.xol.xmp_cas_p.nsg13_lv_pmos[vds]-@n.xol.xmp_cas_p.nsg13_lv_pmos[vdss]), vecmin(@n.xol.xmp_top_p.nsg13_lv_pmos[vds]-@n.xol.xmp_top_p.nsg13_lv_pmos[vdss]))
+    let vlow = v(olon)
+    let vhigh = v(olop)
+    echo "case $range at $ol_current, outputs at $&vlow V and $&vhigh V"
+    echo "nmos_sat_margin_mv = $&nmargin"
+    echo "pmos_sat_margin_mv = $&pmargin"
+    alter @vol_target[dc] = 0
+    alter @vol_ac[acmag] = 0
   end
-  op
-  let nmargin = 1000*min(vecmin(@n.xol.xmn_cas_n.nsg13_lv_nmos[vds]-@n.xol.xmn_cas_n.nsg13_lv_nmos[vdss]), vecmin(@n.xol.xmn_fix_n.nsg13_lv_nmos[vds]-@n.xol.xmn_fix_n.nsg13_lv_nmos[vdss]))
-  let pmargin = 1000*min(vecmin(@n.xol.xmp_cas_p.nsg13_lv_pmos[vds]-@n.xol.xmp_cas_p.nsg13_lv_pmos[vdss]), vecmin(@n.xol.xmp_top_p.nsg13_lv_pmos[vds]-@n.xol.xmp_top_p.nsg13_lv_pmos[vdss]))
-  let vlow = v(olon)
-  let vhigh = v(olop)
-  echo "case $range, outputs at $&vlow V and $&vhigh V"
-  echo "nmos_sat_margin_mv = $&nmargin"
-  echo "pmos_sat_margin_mv = $&pmargin"
-  alter @vol_target[dc] = 0
-  alter @vol_ac[acmag] = 0
 end
 rusage time
 .endc

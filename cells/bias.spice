@@ -47,6 +47,9 @@ xgate_off gate_bias sleep vss vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=
 * mirror drain lifted to vdd, which reverse biases its cascode. Without the
 * lift an idle burst stack adds about 17 % to the monitoring current at the
 * fast corner.
+* OA2 and the sample-and-hold get 40 burst fingers (25 uA, 40:1), because
+* their summing-node and output wiring held OA2's slew at 52 V/us with 20 uA.
+* OA1 keeps 32, since the drawn integrator is verified at 20 uA.
 xout1_burst_cascode ib1 burst_cascode out1_burst_mid vss sg13_lv_nmos w=16u l=0.5u ng=32 as=3.14p ad=3.04p ps=29.56u pd=28.16u
 xout1_burst_mirror out1_burst_mid burst_gate vss vss sg13_lv_nmos w=9.6u l=2u ng=32 as=1.884p ad=1.824p ps=22.76u pd=21.76u
 xout1_burst_lift out1_burst_mid burst_on vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -54,15 +57,15 @@ xout1_monitor_cascode ib1 ibias out1_monitor_mid vss sg13_lv_nmos w=0.5u l=0.5u 
 xout1_monitor_mirror out1_monitor_mid monitor_gate vss vss sg13_lv_nmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xout1_monitor_lift out1_monitor_mid en vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-xout2_burst_cascode ib2 burst_cascode out2_burst_mid vss sg13_lv_nmos w=16u l=0.5u ng=32 as=3.14p ad=3.04p ps=29.56u pd=28.16u
-xout2_burst_mirror out2_burst_mid burst_gate vss vss sg13_lv_nmos w=9.6u l=2u ng=32 as=1.884p ad=1.824p ps=22.76u pd=21.76u
+xout2_burst_cascode ib2 burst_cascode out2_burst_mid vss sg13_lv_nmos w=20u l=0.5u ng=40 as=3.9p ad=3.8p ps=36.6u pd=35.2u
+xout2_burst_mirror out2_burst_mid burst_gate vss vss sg13_lv_nmos w=12u l=2u ng=40 as=2.34p ad=2.28p ps=28.2u pd=27.2u
 xout2_burst_lift out2_burst_mid burst_on vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xout2_monitor_cascode ib2 ibias out2_monitor_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xout2_monitor_mirror out2_monitor_mid monitor_gate vss vss sg13_lv_nmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xout2_monitor_lift out2_monitor_mid en vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-xout3_burst_cascode ib3 burst_cascode out3_burst_mid vss sg13_lv_nmos w=16u l=0.5u ng=32 as=3.14p ad=3.04p ps=29.56u pd=28.16u
-xout3_burst_mirror out3_burst_mid burst_gate vss vss sg13_lv_nmos w=9.6u l=2u ng=32 as=1.884p ad=1.824p ps=22.76u pd=21.76u
+xout3_burst_cascode ib3 burst_cascode out3_burst_mid vss sg13_lv_nmos w=20u l=0.5u ng=40 as=3.9p ad=3.8p ps=36.6u pd=35.2u
+xout3_burst_mirror out3_burst_mid burst_gate vss vss sg13_lv_nmos w=12u l=2u ng=40 as=2.34p ad=2.28p ps=28.2u pd=27.2u
 xout3_burst_lift out3_burst_mid burst_on vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xout3_monitor_cascode ib3 ibias out3_monitor_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xout3_monitor_mirror out3_monitor_mid monitor_gate vss vss sg13_lv_nmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
