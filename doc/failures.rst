@@ -149,6 +149,15 @@ Each branch now lifts its left plates through a 1.5 um square cap_cmim from an i
 
 The X taps lose up to 1.1 % at that corner by the same mechanism (push 0.12 to 0.19 V), which is behind their spread there. A trial copy with a 1.14 um square lift on every tap read 99.96 to 100.09 % for the taps from 29 to 73 fF, but 100.66 % for the 6.5 fF tap and 101.9 % for the Y tap, since the smallest MIM of the kit lifts those too far, and the added load moved the 6.5 fF tap's delay by 76 ps at tt in the burst range. The taps keep their plates as they are (row tap_spread, open).
 
+OTA slew short with the wire loads
+----------------------------------
+
+With the estimated wire loads on the schematic blocks and buses, the OTA in OA2's integrating network slewed at 53.1, 52.6 and 52.1 V/us at tt, slow and fast, against 60 V/us, where it had read 69.7 V/us at the slow corner without them (signoff sim of ota_step on 59f9849). That bench now carries 340 fF on each summing node and 400 fF on each output beyond the network's own capacitors. The OTA slews on fixed multiples of its bias current, so the added capacitance lowered the slew in proportion, while the settling time constant (2.59 to 2.72 ns) still met its 3.3 ns.
+
+The OTA cannot change, because its schematic is also the LVS source of the drawn OA1. The burst stacks of the bias pins of OA2 and the sample-and-hold now have 40 fingers instead of 32, so those two OTAs run at 25 uA in the burst range, and OA1 keeps 20 uA. The monitoring stacks are unchanged, which makes those two pins 40:1 between the ranges. The slew reads 64.9, 64.4 and 63.4 V/us and the time constant 2.49, 2.62 and 2.38 ns at tt, slow and fast (signoff sim of ota_step on 234d4f7). Each of the two OTAs draws 433 uA instead of 347 uA at tt. The whole filter at tt in the burst range reads 1626 uW, a DC gain of -0.14 dB, a step error of 0.21 %FS and an enable settling error of 0.45 %FS, against 1419 uW, -0.14 dB, 0.25 %FS and 0.45 %FS before (signoff sim of the run bench at tt with fast = 1 on 234d4f7 and on 59f9849).
+
+The higher current costs NMOS output-stack margin at full-scale swing, because the sinks' vdss rises faster than the fold-node target. The open-loop OTA of the stability bench reads +0.06, -2.7 and +6.1 mV at 25 uA at tt, slow and fast, against +4.5, +1.9 and +5.1 mV at 20 uA, and its DC gain at that swing falls by about 1.5 dB to 62.1 dB at tt. Interpolated between the two currents, the slew needs about 23.5 uA at the fast corner and the output stack allows about 22 uA at the slow corner, so no bias current alone meets both rows, and the output stack stays open (see below). The phase margins of the OA2 and sample-and-hold cases moved by 0.6 degrees at most, and the sample-and-hold bench still meets its rows with at most 2.17 mV of held-sample error.
+
 Open failures
 -------------
 
@@ -156,7 +165,7 @@ These are not mended yet and stand in signoff/pending.
 
 The references still move by about 8 to 24 mV after the integrators' release, against 5 mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge.
 
-At full-scale swing the OTA output stack has -16.8 mV of margin in the monitoring range at the fast corner, where the fold-node target (0.12 V) sits below the sink's vdss. With fast transistors at 1.08 V and 105 C the margin is -73 mV in the burst range and -34 mV in the monitoring range. Two stacked NMOS devices cannot be saturated there, because vdss of sg13_lv_nmos does not fall below about 4.2 kT/q (0.135 V at 105 C), so the stack needs at least 0.27 V against a low output peak of 0.228 V.
+At full-scale swing the OTA output stack has -16.8 mV of margin in the monitoring range at the fast corner, where the fold-node target (0.12 V) sits below the sink's vdss. With fast transistors at 1.08 V and 105 C the margin is -73 mV in the burst range and -34 mV in the monitoring range. At the 25 uA of OA2 and the sample-and-hold the burst range also misses at the slow corner (-2.7 mV), and reads -79 mV at 1.08 V and 105 C. Two stacked NMOS devices cannot be saturated there, because vdss of sg13_lv_nmos does not fall below about 4.2 kT/q (0.135 V at 105 C), so the stack needs at least 0.27 V against a low output peak of 0.228 V.
 
 The OTA's input offset reads a sigma of 1.33 mV in the monitoring range and 1.70 mV in the burst range, against the plan's 1 mV (see the monitoring-range offset above).
 
