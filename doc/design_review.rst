@@ -33,7 +33,7 @@ First round
    * - 4
      - An alias fit over 20 samples just after reset reads 44.8 to 74.4 dB on an ideal prototype.
      - misses function rows
-     - 64 fitted samples that start 60 output samples after the reset ends.
+     - 64 fitted samples that start 60 output samples after the reset ends. They now start 50 samples after it, where the start-up transient moves the prototype's figure by 0.004 dB.
      - tests/test_measure.py (prototype with the bench's timing, tone of known attenuation, garbled record).
    * - 5
      - A final value from samples 32 to 36 lets a slow tail pass; the start-up budget left out synchronisation and latency.
@@ -169,7 +169,7 @@ Corners, mismatch and the drawn integrator
    * - 11
      - The offset bench read samples 17 to 24, before the loop had settled.
      - false pass
-     - It reads samples 32 to 35, where the settling row holds.
+     - It read samples 32 to 35, where the settling row holds, and now reads samples 60 to 63 (second review, row 1).
      - offset bench (row offset); tests/test_benches.py.
    * - 12
      - Design-review finding 6: sampling-edge skew.
@@ -179,7 +179,7 @@ Corners, mismatch and the drawn integrator
    * - 13
      - The integrator is drawn: kit PCells, common-centroid D array with a dummy ring, common-centroid input pair.
      - section 3 of the plan
-     - DRC clean, LVS match, pm_drawn 65.7 to 76.6 deg. Every whole-filter row runs on its extraction. A drawing slip (D dummies left without their plate ties) is caught by LVS.
+     - DRC clean, LVS match, pm_drawn 74.0 to 81.6 deg on the merged netlist. Every whole-filter row runs on its extraction. A drawing slip (D dummies left without their plate ties) is caught by LVS.
      - ``signoff run signoff/integrator_d.toml``; layout fault ``tests/faults/integrator_d_dummy_tie.patch``.
    * - 14
      - The extraction held about 48 fF from each output to its summing node, in parallel with D.
@@ -201,3 +201,84 @@ Corners, mismatch and the drawn integrator
      - misses dc_gain
      - Substitution runs put it in the coupling branches. Their track switch pushed the floating plates below vcmx, where the plate switches leak at 105 C. Each branch now lifts its plates through a small capacitor once the track switch is off.
      - tap bench (branch_gain) and run bench at the fast corner (row dc_gain).
+
+Second review of the filter over corners
+----------------------------------------
+
+The filter of commit d392432 was reviewed again by reading its sources and by diagnostic runs on copies. Rows 1 to 4 are repaired in the sources; rows 5 to 10 and the lesser findings stand in signoff/pending until the margin work that repairs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run
+   * - 1
+     - The whole CI took 6586 s of the 7200 s allowed, about 1100 CPU minutes.
+     - CI fails to land
+     - Records as short as the rows allow (the alias fit from 50 samples after the reset, the step record to sample 80), KLU in the whole-filter decks, one job a core. chgtol 3e-14, trap integration and the guard's removal failed a 110-period test against reltol 2e-4 at every corner in both ranges and are not used. The same test showed the offset read before its slow tail had settled, so the offset record grew (Design failures, sections "Solver and sequencer settings that did not hold" and "Offset read before the filter had settled").
+     - .ci/run prints each bench's minutes, the CPU total and the wall time; pending row ``ci_cpu_budget`` while the total is over 240 CPU minutes.
+   * - 2
+     - Estimated wire loads several times smaller than the drawn integrator's.
+     - optimistic figures
+     - Every schematic block and top-level bus carries estimates from the extraction (cells/ota_wiring.spice, the trunks of integrator B and the sample-and-hold, the buses in cells/decimator.spice). OA2 and the sample-and-hold OTA run at 25 uA in the burst range to keep their slew.
+     - every row of ``signoff run signoff/decimator.toml``; ``ota_step`` (rows ota_settling and ota_slew).
+   * - 3
+     - pm_drawn simulated the per-finger netlist, with 20 and 50 fF added, and ``--at fast=0,1`` failed.
+     - margin misread by 2 deg
+     - The integrator's configuration names the merged netlist, the hold network adds nothing, and fast is read as a number.
+     - ``signoff run signoff/integrator_d.toml`` (row pm_drawn); tests/test_integrator_pm.py runs both netlists.
+   * - 4
+     - The taps leak the 380.6 kHz tone at 105 C in the monitoring range, -52.3 dB of third-order product at full scale.
+     - margin on alias_model
+     - See doc/failures.rst (taps at full scale).
+     - ``tap`` bench at half and full scale (rows tap_spread and branch_gain); ``make monitor_alias``.
+   * - 5
+     - The CMFB guard waits on transistor delays while the output-switch gate is slowed by rhigh: cmfb_gap -146 ps with ff transistors and wcs passives.
+     - CMFB charge on vcmfb
+     - Open.
+     - pending row ``cmfb_gap_crossed``; ``make crossings`` still has no crossed-passive corner.
+   * - 6
+     - In power-down the bias cell sinks the 10 uA of ibias, which the bench does not count, and the idle stacks' lifts stay on.
+     - false pass of powerdown_current
+     - Open.
+     - pending rows ``powerdown_bias_pin`` and ``bias_power_down_leakage``.
+   * - 7
+     - 11 pF of reference decoupling and still 8 to 22 mV of reference error.
+     - misses reference_error
+     - Open.
+     - pending rows ``decimator:spec:reference_error`` and ``capacitance_total``.
+   * - 8
+     - The drawn integrator's summing-node and output trunks run side by side with no grounded trunk.
+     - OA1 slower when drawn
+     - Open.
+     - pending rows ``drawn_shields`` and ``drawn_settling``.
+   * - 9
+     - The drawn integrator's matched devices are mirrored, not common-centroid.
+     - offset from gradients
+     - Open.
+     - pending row ``drawn_matching``.
+   * - 10
+     - The fraction cells sit outside the dummy ring, and 17.9 fF of output-to-summing-node coupling adds to each D.
+     - pole term 1.2 % low
+     - Open.
+     - pending row ``drawn_fraction_cells``.
+   * - 11
+     - The Y tap's switches and the sample-and-hold's output short are outside the switch bench; no row for the PMOS output stack; no stability row for the reference buffers, the replica amplifier and the gain-boost loops; reference_startup does not check that the references stay within 10 mV.
+     - rows missing a class
+     - Open.
+     - pending rows ``switch_classes``, ``output_stack_pmos``, ``stability_loops`` and ``reference_stays``.
+   * - 12
+     - The crossing_runs item said that passives against transistors cannot run, and make crossings leaves out cmfb_phase and ota_offset.
+     - stale record
+     - The item now says that such a crossing can run in a configuration with a crossed corner and has not been run.
+     - pending row ``crossing_runs``.
+   * - 13
+     - The output noise has no estimate, 60 to 80 uV from one OTA's .noise and kT/C.
+     - stretch row unmeasured
+     - Open, with the model.
+     - pending row ``noise_stretch``.
+
