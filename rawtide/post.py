@@ -72,10 +72,11 @@ BRANCH_NAMES = ["a", "c"]    # coupling branches, fed a held input
 TAP_FEEDBACK = 1e-12        # virtual-ground integrator capacitance of the tap bench
 TAP_CYCLE_PERIODS = 12      # one sample and dump of every tap
 TAP_SAMPLE_SLOT = 8         # half periods from the start of a cycle to the sampling edge
-TAP_AMPLITUDE = 0.15        # differential input amplitude
 
 
-def tap_figures(folder, fast, vdd):
+def tap_figures(folder, fast, vdd, amplitude):
+    """Every tap's and branch's complex charge gain for a differential input of the given peak, with the
+    spread of the X taps and the Y tap's and the branches' distance from the X taps' mean."""
     period = prototype.BENCH_PERIOD[fast]
     cycle = TAP_CYCLE_PERIODS * period
     frequency = (1 + 1 / 64) / (prototype.M * period)
@@ -94,12 +95,15 @@ def tap_figures(folder, fast, vdd):
         differential = np.interp(boundaries, time, columns[f"out{name}p"] - columns[f"out{name}n"])
         charges = TAP_FEEDBACK * np.diff(differential)
         if name in BRANCH_NAMES:
-            gains[name] = measure.held_charge_gain(charges[1:], TAP_AMPLITUDE, capacitance)
+            gains[name] = measure.held_charge_gain(charges[1:], amplitude, capacitance)
             print(f"branch {name}: {capacitance * 1e15:.3f} fF, gain {abs(gains[name]):.6f}")
             continue
-        gains[name] = measure.tap_charge_gain(sample_times, charges, frequency, TAP_AMPLITUDE, capacitance)
+        gains[name] = measure.tap_charge_gain(sample_times, charges, frequency, amplitude, capacitance)
         figures[f"delay_{name}_ps"] = -np.angle(gains[name]) / (2 * np.pi * frequency) * 1e12
         print(f"tap {name}: {capacitance * 1e15:.3f} fF, gain {abs(gains[name]):.6f}, delay {figures[f'delay_{name}_ps']:.1f} ps")
+    for name in TAP_NAMES:
+        figures[f"gain_{name}"] = abs(gains[name])
+        figures[f"phase_{name}_mrad"] = 1000 * np.angle(gains[name])
     x_gains = [gains[name] for name in TAP_NAMES if name.startswith("x")]
     figures["spread_pct"] = measure.gain_spread_pct(x_gains)
     figures["y_error_pct"] = 100 * abs(gains["y0"] - np.mean(x_gains)) / np.mean(np.abs(x_gains))
@@ -107,7 +111,22 @@ def tap_figures(folder, fast, vdd):
     return figures
 
 
-BENCHES = {"run": run_figures, "alias": alias_figures, "offset": offset_figures, "tap": tap_figures}
+# each bench's figures and the row parameters that they need
+BENCHES = {"run": (run_figures, []), "alias": (alias_figures, []), "offset": (offset_figures, []),
+           "tap": (tap_figures, ["tone"])}
+
+
+def bench_parameter(name):
+    """A row parameter as signoff passes it (SIGNOFF_TONE for tone). A missing one fails, since a default
+    would judge the bench at another level than it ran."""
+    variable = f"SIGNOFF_{name.upper()}"
+    if variable not in os.environ:
+        raise KeyError(f"{variable} is not set; give the row's at a value of {name}")
+    text = os.environ[variable]
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{variable} = {text!r} is not a number") from None
 
 
 def main(argv=None):
@@ -117,8 +136,11 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     fast = int(round(float(os.environ.get("SIGNOFF_FAST", "1"))))
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.2
-    print(f"measuring {args.bench} in {folder}, fast = {fast}")
-    figures = BENCHES[args.bench](folder, fast, vdd)
+    figure_function, parameters = BENCHES[args.bench]
+    values = [bench_parameter(name) for name in parameters]
+    shown = "".join(f", {name} = {value:g}" for name, value in zip(parameters, values))
+    print(f"measuring {args.bench} in {folder}, fast = {fast}{shown}")
+    figures = figure_function(folder, fast, vdd, *values)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

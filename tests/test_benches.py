@@ -32,10 +32,9 @@ def test_bench_runs_its_transient_once(bench):
 
 def test_tap_bench_matches_its_measurement():
     from rawtide import post
-    text = (ROOT / "benches" / "tap.sp").read_text()
+    text = (ROOT / "benches" / "tap_circuit.spice").read_text()
     assert re.search(r"^\.param cycle=\{(\d+)\*slot\}", text, re.M).group(1) == str(2 * post.TAP_CYCLE_PERIODS)
     assert float(re.search(r"^\.param feedback=(\S+)p$", text, re.M).group(1)) * 1e-12 == pytest.approx(post.TAP_FEEDBACK)
-    assert float(re.search(r"^\.param tone=(\S+)$", text, re.M).group(1)) == pytest.approx(post.TAP_AMPLITUDE)
     assert re.search(r"^Xwindow window_n phase_line opens=\d+ closes=(\d+)$", text, re.M).group(1) == str(post.TAP_SAMPLE_SLOT)
     taps = re.findall(r"^Xtapx?(\w+) inp inn sum\w+ sum\w+ vcmx .* tap_(\w+)$", text, re.M)
     branches = re.findall(r"^Xbranch(\w) branchp branchn .* coupling$", text, re.M)
@@ -43,6 +42,18 @@ def test_tap_bench_matches_its_measurement():
     # the branches' retime fires at the rising edge after their arm line rises
     arm = int(re.search(r"^Xbrancharm branch_arm phase_line opens=(\d+) ", text, re.M).group(1))
     assert arm + 1 == post.TAP_SAMPLE_SLOT
+
+
+def test_tap_bench_leaves_the_row_parameters_to_its_deck():
+    circuit = (ROOT / "benches" / "tap_circuit.spice").read_text()
+    deck = (ROOT / "benches" / "tap.sp").read_text()
+    print("tap bench: fast and tone set in the deck, not in the shared circuit")
+    for name in ("fast", "tone", "vdd"):
+        assert not re.search(rf"^\.param {name}=", circuit, re.M)
+    for name in ("fast", "tone"):
+        assert re.search(rf"^\.param {name}=\S+$", deck, re.M)
+    assert re.search(r"^\.include benches/tap_circuit\.spice$", deck, re.M)
+    assert "{tone/2}" in circuit and "{-tone/2}" in circuit
 
 
 def deck_periods(bench, name):
