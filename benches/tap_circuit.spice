@@ -48,11 +48,9 @@ Rsourcen source_n inn 200
 Csourcep inp 0 5p
 Csourcen inn 0 5p
 
-* sequencer lines: bottom-plate window, tracking from each tap's copy count, the dump slots
+* sequencer lines: bottom-plate window, tracking, the dump slots
 Xwindow window_n phase_line opens=6 closes=8
-Xtrack1 track1_n phase_line opens=7 closes=9
-Xtrack3 track3_n phase_line opens=5 closes=9
-Xtrack5 track5_n phase_line opens=3 closes=9
+Xtrack track_n phase_line opens=7 closes=9
 Xamask1 amask1 phase_line opens=10 closes=12 low=0
 Xdump1 dump1_n phase_line opens=10 closes=12
 Xamask2 amask2 phase_line opens=12 closes=14 low=0
@@ -71,25 +69,25 @@ Xydump ydump_n phase_line opens=11 closes=13
 * gate drivers, the phase driver's own stages
 Xclockn clk clkn vdd 0 invert
 Xbottom1 clk window_n bottom1 vdd 0 sample_gate
-Xtop1 track1_n top1 vdd 0 track_gate
+Xtop1 track_n top1 vdd 0 track_gate
 Xdumpgate1 clk amask1 dump1_n dump1 vdd 0 phase_end
 Xbottom2 clk window_n bottom2 vdd 0 sample_gate
-Xtop2 track5_n top2 vdd 0 track_gate
+Xtop2 track_n top2 vdd 0 track_gate
 Xdumpgate2 clk amask2 dump2_n dump2 vdd 0 phase_end
 Xbottom3 clk window_n bottom3 vdd 0 sample_gate
-Xtop3 track3_n top3 vdd 0 track_gate
+Xtop3 track_n top3 vdd 0 track_gate
 Xdumpgate3 clk amask3 dump3_n dump3 vdd 0 phase_end
 Xbottom4 clk window_n bottom4 vdd 0 sample_gate
-Xtop4 track1_n top4 vdd 0 track_gate
+Xtop4 track_n top4 vdd 0 track_gate
 Xdumpgate4 clk amask4 dump4_n dump4 vdd 0 phase_end
 Xbottom5 clk window_n bottom5 vdd 0 sample_gate
-Xtop5 track5_n top5 vdd 0 track_gate
+Xtop5 track_n top5 vdd 0 track_gate
 Xdumpgate5 clk amask5 dump5_n dump5 vdd 0 phase_end
 Xbottom6 clk window_n bottom6 vdd 0 sample_gate
-Xtop6 track3_n top6 vdd 0 track_gate
+Xtop6 track_n top6 vdd 0 track_gate
 Xdumpgate6 clk amask6 dump6_n dump6 vdd 0 phase_end
 Xbottomy clk window_n bottomy vdd 0 sample_gate
-Xtopy track5_n topy vdd 0 track_gate
+Xtopy track_n topy vdd 0 track_gate
 Xdumpgatey clkn cmask ydump_n dumpy vdd 0 phase_end
 
 * one copy of every tap size, each into its own virtual ground

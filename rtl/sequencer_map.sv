@@ -112,7 +112,9 @@ package sequencer_map;
         if (frame % tap.copies == tap.copy) begin
           sample = start - 2 * tap.delay;
           if (in_slots(slot, sample - 2, sample)) bits[3*index] = 1'b1;
-          if (in_slots(slot, start - 6 * tap.copies + 3, sample + 1)) bits[3*index + 1] = 1'b1;
+          // Tracking starts with the bottom-plate half of the window. A copy that tracked from the end of its
+          // last dump left its bottom plates floating meanwhile, and at 105 C they leaked into OA1.
+          if (in_slots(slot, sample - 1, sample + 1)) bits[3*index + 1] = 1'b1;
           if (in_slots(slot, start, start + 2)) bits[3*index + 2] = 1'b1;
         end
       end
@@ -121,7 +123,7 @@ package sequencer_map;
       for (int index = 0; index < Y_TAPS; index++) begin
         if (frame % Y_TAPS == index) begin
           if (in_slots(slot, start - 2, start)) bits[Y_BASE + 3*index] = 1'b1;
-          if (in_slots(slot, start - 5, start + 1)) bits[Y_BASE + 3*index + 1] = 1'b1;
+          if (in_slots(slot, start - 1, start + 1)) bits[Y_BASE + 3*index + 1] = 1'b1;
           if (in_slots(slot, start + 3, start + 5)) bits[Y_BASE + 3*index + 2] = 1'b1;
         end
       end

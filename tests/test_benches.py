@@ -36,6 +36,9 @@ def test_tap_bench_matches_its_measurement():
     assert re.search(r"^\.param cycle=\{(\d+)\*slot\}", text, re.M).group(1) == str(2 * post.TAP_CYCLE_PERIODS)
     assert float(re.search(r"^\.param feedback=(\S+)p$", text, re.M).group(1)) * 1e-12 == pytest.approx(post.TAP_FEEDBACK)
     assert re.search(r"^Xwindow window_n phase_line opens=\d+ closes=(\d+)$", text, re.M).group(1) == str(post.TAP_SAMPLE_SLOT)
+    # the taps track from the bottom-plate half of the window, as the sequencer drives them
+    track = re.search(r"^Xtrack track_n phase_line opens=(\d+) closes=(\d+)$", text, re.M)
+    assert [int(slot) for slot in track.groups()] == [post.TAP_SAMPLE_SLOT - 1, post.TAP_SAMPLE_SLOT + 1]
     taps = re.findall(r"^Xtapx?(\w+) inp inn sum\w+ sum\w+ vcmx .* tap_(\w+)$", text, re.M)
     branches = re.findall(r"^Xbranch(\w) branchp branchn .* coupling$", text, re.M)
     assert [name for _, name in taps] + branches == post.TAP_NAMES

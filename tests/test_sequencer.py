@@ -101,6 +101,19 @@ def test_every_tap_copy_tracks_half_a_period_and_samples_on_time(trace):
     assert checked > 30, f"only {checked} tap samples were checked"
 
 
+def test_bottom_plates_never_float_while_a_tap_tracks(trace):
+    rows = steady_slots(trace)
+    names = [f"x{index}" for index in range(len(phase_map.X_TAPS))] + [f"y{index}" for index in range(phase_map.Y_TAPS)]
+    print("top plates close together with their bottom plates, one slot before the sample")
+    checked = 0
+    for name in names:
+        for before, after in zip(rows, rows[1:]):
+            if after[3][f"{name}.top"] and not before[3][f"{name}.top"]:
+                assert after[3][f"{name}.bottom"], f"{name} tracks with its bottom plates open at {after[0]} ps"
+                checked += 1
+    assert checked > 30, f"only {checked} track starts were checked"
+
+
 def test_every_input_sample_reaches_the_two_x_taps_that_use_it(trace):
     rows = steady_slots(trace)
     edges = 0
