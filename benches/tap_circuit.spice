@@ -91,13 +91,13 @@ Xtopy track_n topy vdd 0 track_gate
 Xdumpgatey clkn cmask ydump_n dumpy vdd 0 phase_end
 
 * one copy of every tap size, each into its own virtual ground
-Xtapx1 inp inn sum1p sum1n vcmx bottom1 top1 dump1 0 tap_x1
-Xtapx2 inp inn sum2p sum2n vcmx bottom2 top2 dump2 0 tap_x2
-Xtapx3 inp inn sum3p sum3n vcmx bottom3 top3 dump3 0 tap_x3
-Xtapx4 inp inn sum4p sum4n vcmx bottom4 top4 dump4 0 tap_x4
-Xtapx5 inp inn sum5p sum5n vcmx bottom5 top5 dump5 0 tap_x5
-Xtapx6 inp inn sum6p sum6n vcmx bottom6 top6 dump6 0 tap_x6
-Xtapy0 inp inn sumyp sumyn vcmx bottomy topy dumpy 0 tap_y0
+Xtapx1 inp inn sum1p sum1n vcmx bottom1 top1 dump1 vdd 0 tap_x1
+Xtapx2 inp inn sum2p sum2n vcmx bottom2 top2 dump2 vdd 0 tap_x2
+Xtapx3 inp inn sum3p sum3n vcmx bottom3 top3 dump3 vdd 0 tap_x3
+Xtapx4 inp inn sum4p sum4n vcmx bottom4 top4 dump4 vdd 0 tap_x4
+Xtapx5 inp inn sum5p sum5n vcmx bottom5 top5 dump5 vdd 0 tap_x5
+Xtapx6 inp inn sum6p sum6n vcmx bottom6 top6 dump6 vdd 0 tap_x6
+Xtapy0 inp inn sumyp sumyn vcmx bottomy topy dumpy vdd 0 tap_y0
 Xground1p sum1p out1p vcmx virtual_ground
 Xground1n sum1n out1n vcmx virtual_ground
 Xground2p sum2p out2p vcmx virtual_ground
