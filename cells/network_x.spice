@@ -3,7 +3,8 @@
 * Track widths put every tap's charge delay midway between its slow and fast corner values in the burst range
 * of the tap bench, so that the spread is alike at all three corners.
 * Track switches are 1 um long except in the 6.5 fF tap. Its 0.17 um width keeps its delay moving with the
-* others' over the corners, where 0.3 um did not, so its length sets the delay instead.
+* others' over the corners, where 0.3 um did not, so its length sets the delay instead. Its lift is larger than
+* its bottom plates need, because the added load on its left plates also narrows that spread.
 * Each lift holds the bottom plates at least 0.1 V above vcmx at full scale at ff, 105 C, 1.08 V.
 
 .subckt tap_x1 inp inn sump sumn vcmx bottom top dump vdd vss
@@ -31,13 +32,13 @@ Xcapn rightn leftn cap_x4
 .ends tap_x4
 
 .subckt tap_x5 inp inn sump sumn vcmx bottom top dump vdd vss
-Xswitches inp inn sump sumn leftp leftn rightp rightn vcmx bottom top dump vdd vss tap track_w=1.0u plate_w=0.2u track_l=1.0u lift=1.9u
+Xswitches inp inn sump sumn leftp leftn rightp rightn vcmx bottom top dump vdd vss tap track_w=1.04u plate_w=0.2u track_l=1.0u lift=1.9u
 Xcapp rightp leftp cap_x5
 Xcapn rightn leftn cap_x5
 .ends tap_x5
 
 .subckt tap_x6 inp inn sump sumn vcmx bottom top dump vdd vss
-Xswitches inp inn sump sumn leftp leftn rightp rightn vcmx bottom top dump vdd vss tap track_w=0.17u plate_w=0.15u track_l=0.78u lift=1.5u
+Xswitches inp inn sump sumn leftp leftn rightp rightn vcmx bottom top dump vdd vss tap track_w=0.17u plate_w=0.15u track_l=0.75u lift=1.7u
 Xcapp rightp leftp cap_x6
 Xcapn rightn leftn cap_x6
 .ends tap_x6
