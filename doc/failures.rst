@@ -147,12 +147,25 @@ In the tap bench, with the branches fed through 30 kOhm and 1 pF, branch C deliv
 
 Each branch now lifts its left plates through a 1.5 um square cap_cmim from an inverter of the track gate, which fires once the track switch is off. The lift leaves both plates above vcmx, where the plate switches are off, and it moves no charge onto the branch capacitor, because the right plates' charge is kept until the dump and the left plates are shorted together there. The tap bench then reads 99.93 and 99.91 % at that corner, 99.96 and 99.94 % at tt in the monitoring range, and an unchanged branch A at the slow corner in the burst range (99.70 against 99.72 %). The run bench at the fast corner in the monitoring range reads +0.085 dB (signoff sim on the commit that adds the lift).
 
-The X taps lose up to 1.1 % at that corner by the same mechanism (push 0.12 to 0.19 V), which is behind their spread there. A trial copy with a 1.14 um square lift on every tap read 99.96 to 100.09 % for the taps from 29 to 73 fF, but 100.66 % for the 6.5 fF tap and 101.9 % for the Y tap, since the smallest MIM of the kit lifts those too far, and the added load moved the 6.5 fF tap's delay by 76 ps at tt in the burst range. The taps keep their plates as they are (row tap_spread, open).
+The X taps lose up to 1.1 % at that corner by the same mechanism (push 0.12 to 0.19 V), which is behind their spread there. A trial copy with a 1.14 um square lift on every tap read 99.96 to 100.09 % for the taps from 29 to 73 fF, but 100.66 % for the 6.5 fF tap and 101.9 % for the Y tap, since the smallest MIM of the kit lifts those too far, and the added load moved the 6.5 fF tap's delay by 76 ps at tt in the burst range. The taps got a lift of their own later (next entry).
+
+Tap plates leaking at 105 C
+---------------------------
+
+At the fast corner in the monitoring range the tap bench read a spread of 1.40 % at half scale and 1.76 % at full scale, where the 24 fF tap delivered 98.27 % at a phase of +16.0 mrad, against -3.3 mrad at tt (`signoff sim signoff/decimator.toml tap --corner fast --at fast=0` on commit 36512f0, the first with the full-scale level). The loss grew faster than the signal, so it also made a third-order product of the alias tone.
+
+Probes of the plates showed two causes. The track switch opens half a period after the sample, and by then the input has moved the floating bottom plates by up to 0.16 V at full scale. The track switch's charge then pushes the pair down by another 0.12 to 0.19 V, which left the bottom plates anywhere from 0.02 V to vcmx. There the 0.13 um plate switches leak about 1.6 nA per um of width with the plate at 0 V and 12 pA at 0.18 V, against about 1 pA above vcmx (DC sweep of one sg13_lv_nmos at ff, 105 C with its other terminal at 0.33 V), so the loss followed the slope of the input and had a large quadrature part. Besides, the copies of z^-2, z^-3, z^-5 and z^-6 tracked for up to two and a half periods before their bottom-plate window, and meanwhile their floating bottom plates followed the input below vcmx and leaked into the summing node. With the lift in place that was still 40 to 50 aC a dump for the 55 and 73 fF taps at ff, 105 C, 1.08 V.
+
+Every tap now lifts its left plates through a cap_cmim driven by a NOR of its track and dump gates (lift_gate), sized per tap so that the bottom plates stay at least 0.1 V above vcmx at full scale at ff, 105 C, 1.08 V. The lift must fall as the dump starts. Kept through the dump like the coupling branches' lift, it left the small taps' left plates near 0.8 V, where the short no longer equalized them, and at full scale at the fast corner the 6.5 fF tap read 102.8 % and the Y tap 104.6 %. The NOR has a weak PMOS stack so that it fires only once the track gate is below about 0.4 V. A kick on an ordinary NOR fired while the track switch still conducted, drained part of the lift into the input at low input levels and widened the range of the 73 fF tap's bottom plates from 0.28 to 0.51 V. The sequencer now starts each copy's tracking together with the bottom-plate half of its window. The lift capacitors load the left plates while they track, so the track widths were set again, each tap's delay midway between the slow and fast corners in the burst range.
+
+On commit c347e42, `signoff sim signoff/decimator.toml tap --corner tt,slow,fast` reads a spread in the monitoring range of 0.016 and 0.015 % at tt, 0.020 and 0.021 % at the slow corner and 0.093 and 0.095 % at the fast corner (half and full scale), and the 24 fF tap delivers 99.99 % at the fast corner. At ff, 105 C, 1.08 V (`--corner fast --at vdd=1.08`) it reads 0.112 and 0.121 %, because the 6.5 fF tap's minimum-width plate switches still leak in proportion to how far the input moved its bottom plates. The coupling branches stay within 0.66 % of the taps' mean. The burst range is not mended (see below).
 
 Open failures
 -------------
 
 These are not mended yet and stand in signoff/pending.
+
+The tap spread in the burst range reads 0.123 and 0.161 % at tt, 0.353 and 0.204 % at the slow corner and 0.278 and 0.291 % at the fast corner (half and full scale, commit c347e42), against 0.1 %, which allows about 12 ps between tap delays at 13.7 MHz. The tap delays lie 14 to 41 ps apart at the corners, most of it in the 6.5 fF tap, whose switches and 3 fF wiring cannot scale with its capacitor, and the track sizes can only centre each tap between the corners.
 
 The references still move by about 8 to 24 mV after the integrators' release, against 5 mV. The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge.
 
