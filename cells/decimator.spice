@@ -29,8 +29,8 @@ Xdriver vdd vss clk en p0 p1 p2 p3 p4 p5
 Xnetworkx inp inn sum1p sum1n vcmx bottom1a top1a bottom2a top2a
 + bottom2b top2b bottom3a top3a bottom3b top3b bottom4a top4a bottom4b top4b
 + bottom5a top5a bottom5b top5b bottom5c top5c bottom6a top6a bottom6b top6b
-+ bottom6c top6c dump_single dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c vss network_x
-Xnetworky inp inn sum2p sum2n vcmx ybottoma ytopa ydumpa ybottomb ytopb ydumpb vss network_y
++ bottom6c top6c dump_single dump_pair_a dump_pair_b dump_triple_a dump_triple_b dump_triple_c vdd vss network_x
+Xnetworky inp inn sum2p sum2n vcmx ybottoma ytopa ydumpa ybottomb ytopb ydumpb vdd vss network_y
 
 * integrators
 Xintegratord sum1p sum1n out1p out1n ibias1 vcmo vcmx cmfb1 cmfb2 reset1 vdd vss integrator_d
