@@ -18,7 +18,7 @@ Decimator output offset
 .param fast=1
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={4*period}
-.param stop_time={enable_time + 190*period}
+.param stop_time={enable_time + 106*period}
 .param common={0.35*vdd}
 
 * supply and clock

@@ -169,7 +169,7 @@ Corners, mismatch and the drawn integrator
    * - 11
      - The offset bench read samples 17 to 24, before the loop had settled.
      - false pass
-     - It read samples 32 to 35, where the settling row holds, and now reads samples 60 to 63 (second review, row 1).
+     - It reads samples 32 to 35, where the settling row holds. A slow tail after enable leaves that reading up to 12 % above the settled offset (second review, row 1; pending row ``offset_settling``).
      - offset bench (row offset); tests/test_benches.py.
    * - 12
      - Design-review finding 6: sampling-edge skew.
@@ -219,7 +219,7 @@ The filter of commit d392432 was reviewed again by reading its sources and by di
    * - 1
      - The whole CI took 6586 s of the 7200 s allowed, about 1100 CPU minutes.
      - CI fails to land
-     - Records as short as the rows allow (the alias fit from 50 samples after the reset, the step record to sample 80), KLU in the whole-filter decks, one job a core. chgtol 3e-14, trap integration and the guard's removal failed a 110-period test against reltol 2e-4 at every corner in both ranges and are not used. The same test showed the offset read before its slow tail had settled, so the offset record grew (Design failures, sections "Solver and sequencer settings that did not hold" and "Offset read before the filter had settled").
+     - Records as short as the rows allow (the alias fit from 50 samples after the reset, the step record to sample 80), KLU in the whole-filter decks, one job a core. chgtol 3e-14, trap integration and the guard's removal failed a 110-period test against reltol 2e-4 at every corner in both ranges and are not used. Long offset runs showed the offset still moving at samples 32 to 35 (Design failures, sections "Solver and sequencer settings that did not hold" and "Offset read before the filter has settled").
      - .ci/run prints each bench's minutes, the CPU total and the wall time; pending row ``ci_cpu_budget`` while the total is over 240 CPU minutes.
    * - 2
      - Estimated wire loads several times smaller than the drawn integrator's.

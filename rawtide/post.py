@@ -23,10 +23,12 @@ ALIAS_SETTLING = 50
 ALIAS_FIT = 64
 ALIAS_SAMPLES = 125
 
-# offset bench: read where the slow tail after enable (about 0.9 an output sample, which vcmx shows too)
-# has left less than 1 % of the settled offset
-OFFSET_FIRST_SAMPLE = 60
-OFFSET_LAST_SAMPLE = 63
+# offset bench: read from the first sample that the settling row holds
+# A slow tail after enable (about 0.9 an output sample, which vcmx shows too) leaves this window up to 12 %
+# above the settled offset. Reading within 1 % of it takes samples 60 to 63, 84 more master periods in each
+# of the 40 offset runs, more than the sign-off's time allows with the tap lifts.
+OFFSET_FIRST_SAMPLE = 32
+OFFSET_LAST_SAMPLE = 35
 
 
 def read_record(path, fast, count, vdd):
