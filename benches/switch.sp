@@ -5,7 +5,7 @@ Switch overdrive and on-resistance
 * Set switch sizes
 * Input and branch switches use L above 0.5 um because the model vth drops as L grows. At 0.5 um the 2 um input switch reaches only 94 mV of overdrive at the slow corner.
 * The narrowest device of each class is probed, because the threshold rises as W shrinks.
-.param w_input=0.17u l_input=1u
+.param w_input=0.17u l_input=0.75u
 .param w_bottom_plate=0.15u l_bottom_plate=0.13u
 .param w_hold=10u l_hold=0.5u
 .param w_cmfb_output=0.5u l_cmfb_output=1u
