@@ -260,6 +260,11 @@ The OTA cannot change, because its schematic is also the LVS source of the drawn
 
 The higher current costs NMOS output-stack margin at full-scale swing, because the sinks' vdss rises faster than the fold-node target. The open-loop OTA of the stability bench reads +0.06, -2.7 and +6.1 mV at 25 uA at tt, slow and fast, against +4.5, +1.9 and +5.1 mV at 20 uA, and its DC gain at that swing falls by about 1.5 dB to 62.1 dB at tt. Interpolated between the two currents, the slew needs about 23.5 uA at the fast corner and the output stack allows about 22 uA at the slow corner, so no bias current alone meets both rows, and the output stack stays open (see below). The phase margins of the OA2 and sample-and-hold cases moved by 0.6 degrees at most, and the sample-and-hold bench still meets its rows with at most 2.17 mV of held-sample error.
 
+Planted OTA fault escaping pm_hold
+----------------------------------
+
+With the wire estimates in the stability bench's hold networks (340 fF on each summing node and 400 fF on each output, where 20 and 50 fF stood before), the planted OTA fault (NMOS cascodes drawn 3 um long) left the hold-phase margin at 62.3 deg at the slow corner, above its 60 deg row, so the patch no longer failed its row (signoff sim of the stability bench on a patched copy of commit 246a8f6). The same slip makes the OTA in OA2's network settle with a time constant of 3.84, 3.84 and 7.03 ns at tt, slow and fast against 3.3 ns, and slew at 31 to 38 V/us (signoff sim of ota_step on the same copy), so the fault now names the row ota_settling.
+
 Open failures
 -------------
 
