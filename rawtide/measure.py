@@ -82,6 +82,20 @@ def settling_error(samples, start, final_value, full_scale=FULL_SCALE):
     return 100 * np.max(np.abs(tail - final_value)) / full_scale
 
 
+def record_after_start(samples, settle, length):
+    """The `length` samples that start `settle` output periods after the first sample present, and the index
+    of the first of them."""
+    present = np.nonzero(np.isfinite(samples))[0]
+    if len(present) == 0:
+        raise ValueError("no output sample was read")
+    first = present[0] + settle
+    record = samples[first:first + length]
+    if len(record) < length:
+        raise ValueError(f"the record ends {length - len(record)} samples short of the fit")
+    print(f"first sample in output period {present[0] + 1}, fit from {first + 1} to {first + length}")
+    return record, first
+
+
 def window_mean(samples, first, last):
     """Mean of samples first..last, counted from 1 and inclusive."""
     part = np.asarray(samples[first - 1:last], dtype=float)

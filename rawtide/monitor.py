@@ -66,15 +66,8 @@ def alias_figures(samples, period=prototype.BENCH_PERIOD[0], tone_frequency=TONE
     output_rate = 1 / (prototype.M * period)
     image, product = landing_frequencies(tone_frequency, 1 / period)
     length = window_length(image, output_rate)
-    present = np.nonzero(np.isfinite(samples))[0]
-    if len(present) == 0:
-        raise ValueError("no output sample was read")
-    first = present[0] + settle
-    window = samples[first:first + length]
-    if len(window) < length:
-        raise ValueError(f"the record ends {length - len(window)} samples short of the fit")
-    print(f"first sample in output period {present[0] + 1}, fit from {first + 1} to {first + length}: "
-          f"image {image:.1f} Hz, product {product:.1f} Hz")
+    window, _ = measure.record_after_start(samples, settle, length)
+    print(f"image {image:.1f} Hz, product {product:.1f} Hz")
     (image_out, product_out), residual = fit_tones(window, [image, product], output_rate)
     if residual > max_residual * amplitude:
         raise ValueError(f"the record is not DC and two tones: residual {residual:.3g} V")

@@ -54,14 +54,7 @@ def run_figures(folder, fast, vdd):
 
 def alias_record(samples):
     """The samples fitted by the alias measurement, from ALIAS_SETTLING output periods after the reset ends."""
-    present = np.nonzero(np.isfinite(samples))[0]
-    if len(present) == 0:
-        raise ValueError("no output sample was read")
-    first = present[0] + ALIAS_SETTLING
-    record = samples[first:first + ALIAS_FIT]
-    if len(record) < ALIAS_FIT:
-        raise ValueError(f"the record ends {ALIAS_FIT - len(record)} samples short of the fit")
-    print(f"first sample in output period {present[0] + 1}, fit from {first + 1} to {first + ALIAS_FIT}")
+    record, _ = measure.record_after_start(samples, ALIAS_SETTLING, ALIAS_FIT)
     return record
 
 
