@@ -234,8 +234,8 @@ The filter of commit d392432 was reviewed again by reading its sources and by di
    * - 4
      - The taps leak the 380.6 kHz tone at 105 C in the monitoring range, -52.3 dB of third-order product at full scale.
      - margin on alias_model
-     - See doc/failures.rst (taps at full scale).
-     - ``tap`` bench at half and full scale (rows tap_spread and branch_gain); ``make monitor_alias``.
+     - Every tap lifts its floating plates through a MIM from a low-threshold NOR of its track and dump gates, from the opening of the track switch to the dump, and each copy tracks only in its bottom-plate window (Design failures, Tap plates leaking at 105 C). ``make monitor_alias`` reads -64.2 dB for the image and -92.3 dB for the product on 448091d. The burst-range spread stays open.
+     - ``tap`` bench at half and full scale (rows tap_spread and branch_gain); ``make monitor_alias``; pending row ``decimator:spec:tap_spread``.
    * - 5
      - The CMFB guard waits on transistor delays while the output-switch gate is slowed by rhigh: cmfb_gap -146 ps with ff transistors and wcs passives.
      - CMFB charge on vcmfb

@@ -31,82 +31,83 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-The whole-filter figures below come from `signoff run signoff/decimator.toml` in .ci/run on a clean clone of commit 8159c77, whose circuits are those of 80e50d4. That run had finished its alias and run benches when this was written, and 6 of its 40 offset runs. The short benches' figures come from `signoff sim` of each bench at each corner on commit 8159c77, and the OTA offset from `signoff sim` with 20 samples on the OTA of commit 6a2dc88, which is unchanged since. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged); every other block is simulated from its schematic with junction areas and estimated wire loads. Rows that are not met stand in signoff/pending with their reasons. Where a row names both ranges, a cell gives the burst range first.
+The figures below come from .ci/run on a clean clone of commit 10dc5cc, whose `signoff run signoff/decimator.toml` ended SIGNOFF OPEN with every miss in signoff/pending. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged). Every other block is simulated from its schematic with junction areas and wire loads estimated from that extraction (cells/ota_wiring.spice, the trunks in cells/integrator_b.spice and cells/sample_hold.spice, the buses in cells/decimator.spice). Where a row names both ranges, a cell gives the burst range first.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Alias rejection, burst range (50 dB or more) | 58.2 dB | 56.0 dB | 58.3 dB | met |
-| DC gain, burst range (-0.31 to +0.29 dB) | -0.11 dB | -0.13 dB | -0.11 dB | met |
-| DC gain, monitoring range | -0.06 dB | -0.04 dB | +0.08 dB | met |
-| Step error, burst range, slow corner (1 %FS or less) | | 0.39 %FS | | met |
-| Enable settling from sample 32, burst range (1 %FS or less) | 0.45 %FS | 0.45 %FS | 0.46 %FS | met |
-| Enable settling, monitoring range | 0.44 %FS | 0.43 %FS | 0.54 %FS | met |
-| OTA phase margin in the integrating phase (60 deg or more) | 81.1 deg | 81.3 deg | 81.1 deg | met |
-| OTA phase margin in the other phase (60 deg or more) | 74.5 deg | 73.6 deg | 76.2 deg | met |
-| CMFB phase margin (60 deg or more) | 77.6 deg | 75.0 deg | 80.7 deg | met |
-| Output offset, 20 mismatch samples, both ranges (mean and 3 sigma within 20 mV) | first 6 monitoring-range samples -2.75 to +2.69 mV | | | not finished |
-| Supply power, burst range (2600 uW or less) | 1409 uW | | | met |
-| Supply power, monitoring range (100 uW or less) | 46.4 uW | | | met |
-| Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 105 nA | | | met |
-| OA1's phase margin in the drawn integrator (60 deg or more), from `signoff run signoff/integrator_d.toml` on 508adf9 | 80.7, 74.7 deg | 79.7, 74.0 | 81.6, 75.9 | met |
+| Alias rejection, burst range (50 dB or more) | 62.2 dB | 61.3 dB | 61.5 dB | met |
+| DC gain, burst range (-0.31 to +0.29 dB) | -0.14 dB | -0.17 dB | -0.10 dB | met |
+| DC gain, monitoring range | -0.06 dB | -0.05 dB | +0.02 dB | met |
+| Step error, burst range, slow corner (1 %FS or less) | | 0.33 %FS | | met |
+| Enable settling from sample 32, burst range (1 %FS or less) | 0.44 %FS | 0.45 %FS | 0.45 %FS | met |
+| Enable settling, monitoring range | 0.44 %FS | 0.44 %FS | 0.48 %FS | met |
+| OTA phase margin in the integrating phase (60 deg or more) | 82.3 deg | 82.6 deg | 82.1 deg | met |
+| OTA phase margin in the other phase (60 deg or more) | 77.2 deg | 76.8 deg | 78.1 deg | met |
+| CMFB phase margin (60 deg or more) | 79.2 deg | 76.7 deg | 81.7 deg | met |
+| Output offset, mean -/+ 3 sigma of 20 mismatch samples, burst, monitoring (within 20 mV) | -15.0 to +14.3 mV, -10.0 to +9.9 mV | | | met, read up to 12 % high (offset_settling) |
+| Supply power, burst range (2600 uW or less) | 1632 uW | | | met |
+| Supply power, monitoring range (100 uW or less) | 46.8 uW | | | met |
+| Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 160 nA | | | met, without the bias pin (powerdown_bias_pin) |
+| OA1's phase margin in the drawn integrator (60 deg or more), `signoff run signoff/integrator_d.toml` | 80.7, 74.7 deg | 79.7, 74.0 deg | 81.6, 75.9 deg | met |
 
 The project's own rows:
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Tap charge-gain spread at the alias frequency (0.1 % or less), burst, monitoring | 0.082 %, 0.1001 % | 0.90 %, 0.028 % | 0.34 %, 1.40 % | not met |
-| Coupling branches' charge gain against the taps (1 % or less), worst range | 0.48 % | 0.56 % | 0.65 % | met |
-| Reference error after the reset (5 mV or less), burst, monitoring | 11.3 mV, 13.8 mV | 8.4 mV, 9.9 mV | 14.5 mV, 21.6 mV | not met |
+| Tap charge-gain spread at the alias frequency, worst of half and full scale (0.1 % or less), burst, monitoring | 0.161 %, 0.016 % | 0.353 %, 0.021 % | 0.291 %, 0.095 % | not met in the burst range |
+| Coupling branches' charge gain against the taps (1 % or less), worst range and scale | 0.50 % | 0.66 % | 0.46 % | met |
+| Reference error after the reset (5 mV or less), burst, monitoring | 10.2 mV, 11.8 mV | 8.1 mV, 9.1 mV | 12.7 mV, 18.3 mV | not met |
 | Reference start-up (18 periods or less), burst, monitoring | 5.1, 2.8 periods | 6.1, 2.8 | 5.0, 3.0 | met |
-| Switch overdrive (100 mV or more) | 259 mV | 103 mV | 421 mV | met |
-| CMFB phase gap (50 ps or more) | 234 ps | 502 ps | 81 ps | met |
-| OTA output stack margin at full-scale swing (0 mV or more), worst range | 4.5 mV | 1.9 mV | -16.8 mV (monitoring) | not met at fast |
-| OTA output stack at 1.08 V, fast corner (0 mV or more), burst, monitoring | | | -73.3 mV, -33.5 mV | not met |
-| OTA input offset, 20 samples (mean and 3 sigma within 3 mV), sigma burst, monitoring | 1.70 mV, 1.33 mV | 1.28 to 1.74 mV at slow and fast | | not met |
-| Sample-and-hold outputs from vcmo with the flip open (100 mV or less), worst range | 46.8 mV | 48.8 mV | 68.8 mV | met |
-| Sample-and-hold summing nodes from the rails (0 mV or more), worst range | 56.8 mV | 88.4 mV | 50.2 mV | met |
-| Sample-and-hold held-sample error (3 mV or less), worst range | 1.65 mV | 1.39 mV | 1.90 mV | met |
-| OTA settling time constant (3.3 ns or less) | 0.96 ns | 2.46 ns | 1.16 ns | met |
-| OTA slew rate (60 V/us or more) | 71.0 V/us | 69.7 V/us | 70.8 V/us | met |
+| Switch overdrive (100 mV or more) | 259 mV | 102 mV | 421 mV | met |
+| CMFB phase gap (50 ps or more) | 245 ps | 502 ps | 81 ps | met |
+| OTA output stack margin at full-scale swing (0 mV or more), worst range and bias | 0.06 mV | -2.7 mV (burst, 25 uA) | -16.8 mV (monitoring) | not met at slow and fast |
+| OTA output stack at 1.08 V, fast corner (0 mV or more), worst | | | -78.8 mV | not met |
+| OTA input offset, mean -/+ 3 sigma over 20 samples (within 3 mV), both ranges | -4.9 to +5.3 mV | | | not met |
+| Sample-and-hold outputs from vcmo with the flip open (100 mV or less), worst range | 44.8 mV | 58.8 mV | 69.4 mV | met |
+| Sample-and-hold summing nodes from the rails (0 mV or more), worst range | 117 mV | 139 mV | 105 mV | met |
+| Sample-and-hold held-sample error (3 mV or less), worst range | 1.94 mV | 1.87 mV | 2.17 mV | met |
+| OTA settling time constant in OA2's network (3.3 ns or less) | 2.49 ns | 2.62 ns | 2.38 ns | met |
+| OTA slew rate in OA2's network (60 V/us or more) | 64.9 V/us | 64.4 V/us | 63.4 V/us | met |
 | Retiming gate delay against its enable's arrival (5 ps or less) | 0 ps | 0 ps | 0 ps | met |
-| Planted faults: OTA's NMOS cascodes drawn 3 um long instead of 0.3 um; D dummies without their plate ties | caught by pm_hold (53.9 deg, signoff sim); caught by LVS in .ci/run on 80e50d4 | | | met |
+| Planted faults: OTA's NMOS cascodes drawn 3 um long instead of 0.3 um; D dummies without their plate ties | caught by ota_settling; caught by LVS | | | met |
 
-The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS on commit 508adf9. Its phase margin is judged on the same merged netlist as the whole filter, and the bench adds only the network capacitors of the integrating phase. On Magic's netlist with a device a finger the same bench reads 2.0 to 2.2 deg more in the burst range and stays within 0.6 deg in the monitoring range. Its layout is 372.0 x 97.5 um (36274 um2).
+The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS in the same run. Its phase margin is judged on the same merged netlist as the whole filter, and the bench adds only the network capacitors of the integrating phase. On Magic's netlist with a device a finger the same bench reads 2.0 to 2.2 deg more in the burst range and stays within 0.6 deg in the monitoring range (commit 508adf9). Its layout is 372.0 x 97.5 um (36274 um2).
+
+OA2 and the sample-and-hold's OTA run at 25 uA in the burst range and OA1 at 20 uA, so that the OTAs keep their slew with the wire loads. The taps lift their floating plates between the track switch's opening and the dump, which holds the tap spread under 0.1 % in the monitoring range at every corner. The burst-range spread, the references, the output stack and the OTA's own offset are open, with their reasons in signoff/pending. The offset bench reads samples 32 to 35, where a slow tail after enable still leaves each run's figure 3 to 12 % above its settled offset (Design failures, Offset read before the filter has settled).
 
 The model, the sequencer's own bench and the OpenROAD flow come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
 
-### Skew and crossings
+### Skew, crossings and the monitoring-range alias at full scale
 
-`make skew` (run on commit fe7b3bd) delays every tap's sampling edge through a bench element in two copies of the filter. The alias rejection at tt is 60.4 dB with equal delays and 50.4 dB with +/-50 ps of skew (as simulated -57 to +51 ps, a fixed pattern of signs), so sampling-edge skew of that size takes up the whole margin over 50 dB. It was started again on commit 80e50d4, but both alias runs reached the bench's time-out of that commit (60 minutes) with a CI run beside them, so these figures are from before the OTA repairs.
+`make skew` (run on commit 448091d) delays every tap's sampling edge through a bench element in two copies of the filter. The alias rejection at tt is 62.4 dB with equal delays and 50.9 dB with +/-50 ps of skew (as simulated -49 to +48 ps, a fixed pattern of signs), so sampling-edge skew of that size takes up nearly the whole margin over 50 dB.
 
-`make crossings` (run on commit 80e50d4) runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V. Every row holds at ss, -40 C, 1.32 V. At ff, 105 C, 1.08 V the OTA output stack misses (-73.3 mV in the burst range, -33.5 mV in the monitoring range), and so does tap_spread (0.22 % burst, 3.55 % monitoring), because the taps lose 0.5 to 2.2 % of their charge there through their plate switches. branch_gain, which compares the coupling branches with the taps' mean, reads 1.34 % in the monitoring range there, while the branches themselves deliver 99.92 and 99.86 %. The phase margins there are 81.3, 76.7 and 81.0 deg (ff, 1.08 V) and 81.1, 73.1 and 74.6 deg (ss, 1.32 V), and the switch overdrive is 275 and 251 mV. Passives against transistors were not run.
+`make monitor_alias` (run on commit 448091d) runs the whole filter at the fast corner in the monitoring range with a full-scale tone alone at 380.6 kHz and fits 113 output samples, one cycle of its 3.4 kHz image, after 40 settling samples. The image reads -64.2 dB and the third-order product at 10.2 kHz -92.3 dB, -64.2 dB together. Before the tap lifts the same run read -58.9, -52.3 and -51.5 dB (commit ffaa979, whose cells are those of d392432), because the taps' plate switches leaked in a way that grew faster than the signal (Design failures, Tap plates leaking at 105 C).
+
+`make crossings` runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V. Its last whole run (commit 80e50d4) came before the wire estimates, the 25 uA burst bias of OA2 and the sample-and-hold and the tap lifts. Every row held at ss, -40 C, 1.32 V, and at ff, 105 C, 1.08 V the OTA output stack missed (-73.3 mV in the burst range, -33.5 mV in the monitoring range). The tap bench alone has run at both crossings since (commit c347e42): tap_spread reads 0.210 % in the burst range and 0.121 % in the monitoring range at ff, 105 C, 1.08 V and 0.321 % in the burst range at ss, -40 C, 1.32 V, against 0.22 % and 3.55 % at ff, 105 C, 1.08 V before the lifts. Passives against transistors were not run.
 
 ### CPU time
 
-.ci/run in the clean clone of abacaab took 61 minutes on 8 cores and 475 CPU minutes, over the budget of 240. It is open in signoff/pending (ci_cpu_budget). CPU minutes of each bench in that run, printed by .ci/run:
+.ci/run on a clean clone of commit 10dc5cc took 53.5 minutes on 8 cores (3209 s in `make test`) and 422 CPU minutes in all, against the budget of 240 for a 2-core machine, which stays open (ci_cpu_budget). signoff runs one ngspice a core. ngspice reports elapsed time, which equals CPU time while no more runs than cores share the machine, and .ci/run prints each bench's share of it:
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| offset | 40 | 270.0 |
-| run | 6 | 112.5 |
-| alias | 3 | 74.5 |
-| tap | 6 | 9.6 |
-| bias | 6 | 3.2 |
-| stability | 6 | 1.8 |
-| sample_hold | 6 | 0.8 |
-| ota_step | 3 | 0.3 |
+| offset | 40 | 253.5 |
+| run | 6 | 84.2 |
+| alias | 3 | 59.9 |
+| tap | 12 | 13.2 |
+| cmfb_phase | 3 | 4.1 |
+| bias | 6 | 1.7 |
+| stability | 4 | 1.7 |
+| sample_hold | 6 | 0.7 |
+| ota_step | 6 | 0.4 |
 | phase_stage | 3 | 0.1 |
 | switch | 3 | under 0.1 |
 
-The fault's own rerun of the stability bench, the drawn integrator's sign-off and the unit tests are counted only in the total of 475.2 CPU minutes.
+The OTA offset bench, the drawn integrator's sign-off and the unit tests are counted only in the total. Eight copies of a 44-period whole-filter run side by side took 3 % more CPU time each than one alone here, so fewer jobs than cores would not finish sooner. A whole-filter period costs 2.7 to 3.9 CPU s, against about 2.1 before the wire estimates, the 25 uA burst bias and the tap lifts. On a 44-period run at tt the lift gates alone cost 17 % (128 against 109 CPU s) and the 12 fF phase-line estimates 10 %. The solver options held to the 110-period test against reltol 2e-4 and the shorter records are in the design failures (doc/failures.rst, Solver and sequencer settings that did not hold).
 
-The OTA repairs since then made every whole-filter transient slower. In the clean-clone run of 8159c77, with eight runs sharing the machine, each run bench took 36 to 43 minutes of analysis time (2137 to 2590 s) and each alias bench 52 to 54 minutes and each offset run 16 to 18 minutes, against about 19, 25 and 7 minutes in the run of abacaab. Its CPU total was not printed when this was written, and from these figures it comes to about 1100 CPU minutes, more than two hours on 8 cores. The first 64 periods of the burst-range run bench at tt, seven commits side by side on the schematic integrator, took 357 s before the repairs and 481 s on 80e50d4, and most of the step came with the break-before-make CMFB phases.
-
-The step response of the burst range at the typical corner, with the prototype's (doc/step_response.png, made by `make demo` from the sign-off run of 9fde69b, before the OTA repairs):
+The step response of the burst range at the typical corner, with the prototype's, and the spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/step_response.png and doc/alias_spectrum.png, made by rawtide/plots.py from the tt records of the clean-clone run of 10dc5cc): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
 
 ![step response](doc/step_response.png)
-
-The spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/alias_spectrum.png, from the same run of 9fde69b): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
 
 ![alias spectrum](doc/alias_spectrum.png)
 
