@@ -83,7 +83,7 @@ The model, the sequencer's own bench and the OpenROAD flow come later; their row
 
 `make monitor_alias` (run on commit 448091d) runs the whole filter at the fast corner in the monitoring range with a full-scale tone alone at 380.6 kHz and fits 113 output samples, one cycle of its 3.4 kHz image, after 40 settling samples. The image reads -64.2 dB and the third-order product at 10.2 kHz -92.3 dB, -64.2 dB together. Before the tap lifts the same run read -58.9, -52.3 and -51.5 dB (commit ffaa979, whose cells are those of d392432), because the taps' plate switches leaked in a way that grew faster than the signal (Design failures, Tap plates leaking at 105 C).
 
-`make crossings` runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V. Its last whole run (commit 80e50d4) came before the wire estimates, the 25 uA burst bias of OA2 and the sample-and-hold and the tap lifts. Every row held at ss, -40 C, 1.32 V, and at ff, 105 C, 1.08 V the OTA output stack missed (-73.3 mV in the burst range, -33.5 mV in the monitoring range). The tap bench alone has run at both crossings since (commit c347e42): tap_spread reads 0.210 % in the burst range and 0.121 % in the monitoring range at ff, 105 C, 1.08 V and 0.321 % in the burst range at ss, -40 C, 1.32 V, against 0.22 % and 3.55 % at ff, 105 C, 1.08 V before the lifts. Passives against transistors were not run.
+`make crossings` (run on commit 7e3ce97, whose circuits are those of 10dc5cc) runs the short benches at ff, 105 C, 1.08 V and at ss, -40 C, 1.32 V. Every row holds at ss, -40 C, 1.32 V except tap_spread in the burst range (0.321 %). At ff, 105 C, 1.08 V the OTA output stack misses (-78.8 mV at 25 uA in the burst range, -33.5 mV in the monitoring range) and so does tap_spread (0.210 % in the burst range, 0.112 % in the monitoring range), while branch_gain reads at most 0.50 %, the phase margins at least 78.4 deg, the switch overdrive 275 mV, the sample-and-hold's held-sample error 2.70 mV and the OTA's settling time constant 3.27 ns against 3.3 ns. Before the tap lifts the monitoring-range spread there was 3.55 %. Passives against transistors were not run.
 
 ### CPU time
 
