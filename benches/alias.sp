@@ -18,7 +18,7 @@ Decimator alias rejection, burst range
 .param fast=1
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={4*period}
-.param stop_time={enable_time + 369*period}
+.param stop_time={enable_time + 399*period}
 .param output_rate={1/(3*period)}
 .param alias_frequency={output_rate*(1 + 1/64)}
 .param inband_frequency={output_rate/32}

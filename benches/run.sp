@@ -19,7 +19,7 @@ Decimator enable, step and power
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={4*period}
 .param step_time={enable_time + 156*period + 0.5*period}
-.param disable_time={enable_time + 243*period}
+.param disable_time={enable_time + 279*period}
 .param stop_time={disable_time + 30*period}
 .param common={0.35*vdd}
 .param half_scale=0.15

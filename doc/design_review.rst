@@ -33,7 +33,7 @@ First round
    * - 4
      - An alias fit over 20 samples just after reset reads 44.8 to 74.4 dB on an ideal prototype.
      - misses function rows
-     - 64 fitted samples that start 60 output samples after the reset ends. They now start 50 samples after it, where the start-up transient moves the prototype's figure by 0.004 dB.
+     - 64 fitted samples that start 60 output samples after the reset ends. A start 50 samples after it moves the prototype's figure by 0.004 dB but the transistors' by 0.1 to 0.5 dB (second review, row 1), so the fit keeps 60.
      - tests/test_measure.py (prototype with the bench's timing, tone of known attenuation, garbled record).
    * - 5
      - A final value from samples 32 to 36 lets a slow tail pass; the start-up budget left out synchronisation and latency.
@@ -219,7 +219,7 @@ The filter of commit d392432 was reviewed again by reading its sources and by di
    * - 1
      - The whole CI took 6586 s of the 7200 s allowed, about 1100 CPU minutes.
      - CI fails to land
-     - Records as short as the rows allow (the alias fit from 50 samples after the reset, the step record to sample 80), KLU in the whole-filter decks, one job a core. chgtol 3e-14, trap integration and the guard's removal failed a 110-period test against reltol 2e-4 at every corner in both ranges and are not used. Long offset runs showed the offset still moving at samples 32 to 35 (Design failures, sections "Solver and sequencer settings that did not hold" and "Offset read before the filter has settled").
+     - KLU in the whole-filter decks and one job a core. chgtol 3e-14, trap integration and the guard's removal failed a 110-period test against reltol 2e-4 at every corner in both ranges and are not used. The shorter records (the alias fit from 50 samples after the reset, the step record to sample 80) moved the alias figure by 0.1 to 0.5 dB and the DC gain by up to 0.06 dB on transistors, and long offset runs showed the offset still moving at samples 32 to 35, all from one slow tail after enable, so every record keeps its length (Design failures, sections "Solver and sequencer settings that did not hold" and "Records read before the filter has settled").
      - .ci/run prints each bench's minutes, the CPU total and the wall time; pending row ``ci_cpu_budget`` while the total is over 240 CPU minutes.
    * - 2
      - Estimated wire loads several times smaller than the drawn integrator's.

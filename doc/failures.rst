@@ -126,10 +126,12 @@ Every candidate for a cheaper whole-filter run was held to one test: the output 
 
 Over 110 periods even the present settings sit 0.12 to 0.48 mV from the reltol 2e-4 run, more than the 0.09 mV seen over 44 periods, so no setting met a bound of 0.1 mV. KLU is kept in the whole-filter decks only, because its samples differ from the present settings' by 1 uV at most at every corner in both ranges. chgtol 3e-14 doubles the distance in five of the six cases and is not used. Without the guard source, a monitoring-range run stopped with a collapsed timestep at tt and at the slow corner, so the guard stays. The runs side by side on 8 cores here cost 3 % more CPU each than one run alone (eight copies of a 44-period run, 81 s alone and 81 to 84 s each side by side), so the sign-off keeps one job a core.
 
-Offset read before the filter has settled
------------------------------------------
+Records read before the filter has settled
+------------------------------------------
 
 The offset bench read the mean of output samples 32 to 35. Two mismatch samples in each range at tt, run to sample 80 (``signoff sim`` of a copy of commit 59f9849 with the record lengthened), settled at -3.27 to +2.83 mV, and samples 32 to 35 read 3.2 to 12.3 % more in magnitude. The output approaches its offset with a tail of about 0.905 an output sample in both ranges, far slower than the loop's own poles (0.84), and vcmx and OA1's common-mode control show the same tail (a run with those nodes saved). A fit of the loop's pole pair over windows ending by sample 29 missed by 7 to 34 %, and fits with a third, free pole gave 0.4 to 56 % over windows ending by sample 35, while the mean of samples 60 to 63 came within 0.2 to 0.8 % of the mean of samples 65 to 80. Reading there adds 84 master periods to each of the 40 offset runs. With the tap lifts (see Tap plates leaking at 105 C) every whole-filter period costs about 17 % more (a 44-period run at tt, 128 against 109 CPU s), and from the runs here the sign-off would then take about 75 minutes on 8 cores, so the bench still reads samples 32 to 35 and the row's figure stands that far above the settled offset (pending row ``offset_settling``). The tail's source, charge that the filter moves through vcmx and the summing nodes' common mode after the release, belongs to the reference repair that reference_error asks for.
+
+The same tail follows the step of the run bench and stands under the alias fit. Both benches were run at every corner on a copy of commit 7e3ce97 with their earlier, longer records (``signoff sim`` of run and alias), and each figure was read from the same record both ways. Ending the step record at sample 80 instead of 92 moved the DC gain by -0.016 to +0.060 dB and lowered the step error by 0.01 to 0.24 %FS (0.335 against 0.395 %FS at the slow corner in the burst range), and starting the alias fit 50 instead of 60 samples after the first hold moved the rejection by +0.29, -0.46 and +0.11 dB at fast, slow and tt. Neither shortening is used, so the run bench keeps 92 samples and the alias fit starts 60 samples after the first hold.
 
 Wire loads of the drawing
 -------------------------

@@ -128,7 +128,7 @@ def prototype_levels(read_times, step_time, before, after, period):
     return levels
 
 
-def step_figures(samples, read_times, step_time, before, after, period, settled=((45, 52), (65, 80)), span=(45, 80)):
+def step_figures(samples, read_times, step_time, before, after, period, settled=((45, 52), (77, 92)), span=(45, 92)):
     """DC gain against the prototype (dB) and the largest sample error against the prototype's step response
     scaled by the measured DC gain (percent of full scale). The offset is taken out with the gain, from the same
     two settled windows."""

@@ -14,14 +14,17 @@ ALIAS_AMPLITUDE = 0.15
 INBAND_AMPLITUDE = 0.15
 COLUMNS = ["en", "hold", "loadp", "loadn"]
 
-# run bench: the input steps after this output sample, and the record ends 28 samples later
+# run bench: the input steps after this output sample, and the record ends 40 samples later
+# The slow tail after enable also follows the step, so a record that ended at sample 80 read the DC gain up
+# to 0.06 dB and the step error up to 0.24 %FS apart from this one.
 STEP_AFTER_SAMPLE = 52
-RUN_SAMPLES = 80
+RUN_SAMPLES = 92
 
 # alias bench: the fit starts this many output samples after the first one and takes 64
-ALIAS_SETTLING = 50
+# A fit from 50 samples on read 0.1 to 0.5 dB apart at the three corners, from the slow tail after enable.
+ALIAS_SETTLING = 60
 ALIAS_FIT = 64
-ALIAS_SAMPLES = 125
+ALIAS_SAMPLES = 135
 
 # offset bench: read from the first sample that the settling row holds
 # A slow tail after enable (about 0.9 an output sample, which vcmx shows too) leaves this window up to 12 %

@@ -100,7 +100,7 @@ def synthetic_step(gain, offset, latency=measure.LATENCY_PERIODS, sign=1):
     step_time = enable + 156.5 * PERIOD
     response = measure.input_rate_step(4096)
     dc = np.sum(prototype.numerator()) / np.sum(prototype.denominator())
-    read_times = enable + (np.arange(80) * 3 + 2.2) * PERIOD
+    read_times = enable + (np.arange(92) * 3 + 2.2) * PERIOD
     samples = []
     for read in read_times:
         newest = read - latency * PERIOD

@@ -31,14 +31,14 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-The figures below come from .ci/run on a clean clone of commit 10dc5cc, whose `signoff run signoff/decimator.toml` ended SIGNOFF OPEN with every miss in signoff/pending. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged). Every other block is simulated from its schematic with junction areas and wire loads estimated from that extraction (cells/ota_wiring.spice, the trunks in cells/integrator_b.spice and cells/sample_hold.spice, the buses in cells/decimator.spice). Where a row names both ranges, a cell gives the burst range first.
+The figures below come from .ci/run on a clean clone of commit 10dc5cc, whose `signoff run signoff/decimator.toml` ended SIGNOFF OPEN with every miss in signoff/pending. That run ended the run bench's record at sample 80 and started the alias fit 50 samples after the first hold. Both records are back at their full length since, so the alias, DC gain and step rows come from `signoff sim` of the run and alias benches at every corner on a copy of commit 7e3ce97 (the circuits of 10dc5cc) with those records, and the settling, power and reference figures of that run equal the clean-clone run's. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged). Every other block is simulated from its schematic with junction areas and wire loads estimated from that extraction (cells/ota_wiring.spice, the trunks in cells/integrator_b.spice and cells/sample_hold.spice, the buses in cells/decimator.spice). Where a row names both ranges, a cell gives the burst range first.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
-| Alias rejection, burst range (50 dB or more) | 62.2 dB | 61.3 dB | 61.5 dB | met |
-| DC gain, burst range (-0.31 to +0.29 dB) | -0.14 dB | -0.17 dB | -0.10 dB | met |
-| DC gain, monitoring range | -0.06 dB | -0.05 dB | +0.02 dB | met |
-| Step error, burst range, slow corner (1 %FS or less) | | 0.33 %FS | | met |
+| Alias rejection, burst range (50 dB or more) | 62.1 dB | 61.8 dB | 61.2 dB | met |
+| DC gain, burst range (-0.31 to +0.29 dB) | -0.13 dB | -0.16 dB | -0.14 dB | met |
+| DC gain, monitoring range | -0.08 dB | -0.04 dB | -0.04 dB | met |
+| Step error, burst range, slow corner (1 %FS or less) | | 0.39 %FS | | met |
 | Enable settling from sample 32, burst range (1 %FS or less) | 0.44 %FS | 0.45 %FS | 0.45 %FS | met |
 | Enable settling, monitoring range | 0.44 %FS | 0.44 %FS | 0.48 %FS | met |
 | OTA phase margin in the integrating phase (60 deg or more) | 82.3 deg | 82.6 deg | 82.1 deg | met |
@@ -73,7 +73,7 @@ The project's own rows:
 
 The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS in the same run. Its phase margin is judged on the same merged netlist as the whole filter, and the bench adds only the network capacitors of the integrating phase. On Magic's netlist with a device a finger the same bench reads 2.0 to 2.2 deg more in the burst range and stays within 0.6 deg in the monitoring range (commit 508adf9). Its layout is 372.0 x 97.5 um (36274 um2).
 
-OA2 and the sample-and-hold's OTA run at 25 uA in the burst range and OA1 at 20 uA, so that the OTAs keep their slew with the wire loads. The taps lift their floating plates between the track switch's opening and the dump, which holds the tap spread under 0.1 % in the monitoring range at every corner. The burst-range spread, the references, the output stack and the OTA's own offset are open, with their reasons in signoff/pending. The offset bench reads samples 32 to 35, where a slow tail after enable still leaves each run's figure 3 to 12 % above its settled offset (Design failures, Offset read before the filter has settled).
+OA2 and the sample-and-hold's OTA run at 25 uA in the burst range and OA1 at 20 uA, so that the OTAs keep their slew with the wire loads. The taps lift their floating plates between the track switch's opening and the dump, which holds the tap spread under 0.1 % in the monitoring range at every corner. The burst-range spread, the references, the output stack and the OTA's own offset are open, with their reasons in signoff/pending. The offset bench reads samples 32 to 35, where a slow tail after enable still leaves each run's figure 3 to 12 % above its settled offset (Design failures, Records read before the filter has settled).
 
 The model, the sequencer's own bench and the OpenROAD flow come later; their rows stand in signoff/pending. The noise row (stretch) has no bench yet.
 
@@ -87,7 +87,7 @@ The model, the sequencer's own bench and the OpenROAD flow come later; their row
 
 ### CPU time
 
-.ci/run on a clean clone of commit 10dc5cc took 53.5 minutes on 8 cores (3209 s in `make test`) and 422 CPU minutes in all, against the budget of 240 for a 2-core machine, which stays open (ci_cpu_budget). signoff runs one ngspice a core. ngspice reports elapsed time, which equals CPU time while no more runs than cores share the machine, and .ci/run prints each bench's share of it:
+.ci/run on a clean clone of commit 10dc5cc took 53.5 minutes on 8 cores (3209 s in `make test`) and 422 CPU minutes in all, against the budget of 240 for a 2-core machine, which stays open (ci_cpu_budget). That run had the shorter run and alias records. With their full length (321 and 403 periods) the whole filter costs about 18 CPU minutes more. signoff runs one ngspice a core. ngspice reports elapsed time, which equals CPU time while no more runs than cores share the machine, and .ci/run prints each bench's share of it:
 
 | Bench | Runs | Minutes |
 |---|---|---|
@@ -105,7 +105,7 @@ The model, the sequencer's own bench and the OpenROAD flow come later; their row
 
 The OTA offset bench, the drawn integrator's sign-off and the unit tests are counted only in the total. Eight copies of a 44-period whole-filter run side by side took 3 % more CPU time each than one alone here, so fewer jobs than cores would not finish sooner. A whole-filter period costs 2.7 to 3.9 CPU s, against about 2.1 before the wire estimates, the 25 uA burst bias and the tap lifts. On a 44-period run at tt the lift gates alone cost 17 % (128 against 109 CPU s) and the 12 fF phase-line estimates 10 %. The solver options held to the 110-period test against reltol 2e-4 and the shorter records are in the design failures (doc/failures.rst, Solver and sequencer settings that did not hold).
 
-The step response of the burst range at the typical corner, with the prototype's, and the spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/step_response.png and doc/alias_spectrum.png, made by rawtide/plots.py from the tt records of the clean-clone run of 10dc5cc): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
+The step response of the burst range at the typical corner, with the prototype's, and the spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/step_response.png and doc/alias_spectrum.png, made by rawtide/plots.py from the tt records of the full-length run and alias benches on the copy of 7e3ce97): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
 
 ![step response](doc/step_response.png)
 
