@@ -159,6 +159,8 @@ def tone_amplitudes(samples, cycles):
     for count in cycles:
         basis += [np.cos(2 * np.pi * count * index / len(samples)), np.sin(2 * np.pi * count * index / len(samples))]
     matrix = np.array(basis).T
+    if len(samples) < 2 * matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError(f"{len(samples)} samples cannot separate tones of {cycles} cycles")
     fit, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
     residual = samples - matrix @ fit
     amplitudes = [math.hypot(fit[1 + 2 * tone], fit[2 + 2 * tone]) for tone in range(len(cycles))]

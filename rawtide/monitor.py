@@ -40,21 +40,8 @@ def window_length(image, output_rate):
 
 def fit_tones(samples, frequencies, output_rate):
     """Least-squares amplitudes of tones at known frequencies (Hz) with a constant, and the rms residual."""
-    samples = np.asarray(samples, dtype=float)
-    if not np.all(np.isfinite(samples)):
-        raise ValueError("the fitted samples hold values that are missing or not finite")
-    index = np.arange(len(samples))
-    basis = [np.ones(len(samples))]
-    for frequency in frequencies:
-        angle = 2 * np.pi * frequency / output_rate * index
-        basis += [np.cos(angle), np.sin(angle)]
-    matrix = np.array(basis).T
-    if len(samples) < 2 * matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ValueError(f"{len(samples)} samples cannot separate tones at {frequencies} Hz")
-    fit, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
-    residual = samples - matrix @ fit
-    amplitudes = [math.hypot(fit[1 + 2 * tone], fit[2 + 2 * tone]) for tone in range(len(frequencies))]
-    return amplitudes, float(np.sqrt(np.mean(residual ** 2)))
+    count = len(samples)
+    return measure.tone_amplitudes(samples, [frequency / output_rate * count for frequency in frequencies])
 
 
 def alias_figures(samples, period=prototype.BENCH_PERIOD[0], tone_frequency=TONE_FREQUENCY,
