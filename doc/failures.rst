@@ -274,10 +274,10 @@ These are not mended yet and stand in signoff/pending.
 
 The tap spread in the burst range reads 0.123 and 0.161 % at tt, 0.353 and 0.204 % at the slow corner and 0.278 and 0.291 % at the fast corner (half and full scale, commit c347e42), against 0.1 %, which allows about 12 ps between tap delays at 13.7 MHz. The tap delays lie 14 to 41 ps apart at the corners, most of it in the 6.5 fF tap, whose switches and 3 fF wiring cannot scale with its capacitor, and the track sizes can only centre each tap between the corners.
 
-The references still move by about 8 to 18 mV after the integrators' release, against 5 mV (clean-clone run of 10dc5cc). The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge.
+The references still move by about 8 to 18 mV after the integrators' release, against 5 mV (clean-clone run of 6a20c3d). The buffers come up within 6 master periods, and what remains is the charge that the filter's switches move through vcmx at each clock edge.
 
 At full-scale swing the OTA output stack has -16.8 mV of margin in the monitoring range at the fast corner, where the fold-node target (0.12 V) sits below the sink's vdss. With fast transistors at 1.08 V and 105 C the margin is -73 mV in the burst range and -34 mV in the monitoring range. At the 25 uA of OA2 and the sample-and-hold the burst range also misses at the slow corner (-2.7 mV), and reads -79 mV at 1.08 V and 105 C. Two stacked NMOS devices cannot be saturated there, because vdss of sg13_lv_nmos does not fall below about 4.2 kT/q (0.135 V at 105 C), so the stack needs at least 0.27 V against a low output peak of 0.228 V.
 
 The OTA's input offset reads a sigma of 1.33 mV in the monitoring range and 1.70 mV in the burst range, against the plan's 1 mV (see the monitoring-range offset above).
 
-The CI run is over its budget of 240 CPU minutes for a 2-core machine: 422 CPU minutes and 53.5 minutes on 8 cores in the clean-clone run of 10dc5cc. The OTA repairs, the wire estimates, the 25 uA burst bias and the tap lifts each made a whole-filter period dearer, from about 1.8 CPU s on commit d392432 (a 44-period run at tt alone) to 2.7 to 3.9 CPU s now, and the 40 offset runs are 60 % of the work.
+The CI run is over its budget of 240 CPU minutes for a 2-core machine: 412 CPU minutes and 52.5 minutes on 8 cores in the clean-clone run of 6a20c3d. The OTA repairs, the wire estimates, the 25 uA burst bias and the tap lifts each made a whole-filter period dearer, from about 1.8 CPU s on commit d392432 (a 44-period run at tt alone) to 2.7 to 3.9 CPU s now, and the 40 offset runs are 60 % of the work.

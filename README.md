@@ -31,7 +31,7 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 
 ## Results
 
-The figures below come from .ci/run on a clean clone of commit 10dc5cc, whose `signoff run signoff/decimator.toml` ended SIGNOFF OPEN with every miss in signoff/pending. That run ended the run bench's record at sample 80 and started the alias fit 50 samples after the first hold. Both records are back at their full length since, so the alias, DC gain and step rows come from `signoff sim` of the run and alias benches at every corner on a copy of commit 7e3ce97 (the circuits of 10dc5cc) with those records, and the settling, power and reference figures of that run equal the clean-clone run's. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged). Every other block is simulated from its schematic with junction areas and wire loads estimated from that extraction (cells/ota_wiring.spice, the trunks in cells/integrator_b.spice and cells/sample_hold.spice, the buses in cells/decimator.spice). Where a row names both ranges, a cell gives the burst range first.
+The figures below come from .ci/run on a clean clone of commit 6a20c3d, whose `signoff run signoff/decimator.toml` ended SIGNOFF OPEN with every miss in signoff/pending. The integrator with OA1 and the D array is simulated from its drawn and extracted layout (capacitance only, fingers merged). Every other block is simulated from its schematic with junction areas and wire loads estimated from that extraction (cells/ota_wiring.spice, the trunks in cells/integrator_b.spice and cells/sample_hold.spice, the buses in cells/decimator.spice). Where a row names both ranges, a cell gives the burst range first.
 
 | Row (limit) | tt | slow | fast | Status |
 |---|---|---|---|---|
@@ -87,25 +87,25 @@ The model, the sequencer's own bench and the OpenROAD flow come later; their row
 
 ### CPU time
 
-.ci/run on a clean clone of commit 10dc5cc took 53.5 minutes on 8 cores (3209 s in `make test`) and 422 CPU minutes in all, against the budget of 240 for a 2-core machine, which stays open (ci_cpu_budget). That run had the shorter run and alias records. With their full length (321 and 403 periods) the whole filter costs about 18 CPU minutes more. signoff runs one ngspice a core. ngspice reports elapsed time, which equals CPU time while no more runs than cores share the machine, and .ci/run prints each bench's share of it:
+.ci/run on a clean clone of commit 6a20c3d took 52.5 minutes on 8 cores (3149 s in `make test`) and 412 CPU minutes in all, against the budget of 240 for a 2-core machine, which stays open (ci_cpu_budget). signoff runs one ngspice a core. ngspice reports elapsed time, which equals CPU time while no more runs than cores share the machine, and .ci/run prints each bench's share of it:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| offset | 40 | 253.5 |
-| run | 6 | 84.2 |
-| alias | 3 | 59.9 |
-| tap | 12 | 13.2 |
+| offset | 40 | 236.8 |
+| run | 6 | 89.1 |
+| alias | 3 | 59.8 |
+| tap | 12 | 14.4 |
 | cmfb_phase | 3 | 4.1 |
-| bias | 6 | 1.7 |
-| stability | 4 | 1.7 |
-| sample_hold | 6 | 0.7 |
-| ota_step | 6 | 0.4 |
+| bias | 6 | 2.2 |
+| stability | 4 | 1.8 |
+| sample_hold | 6 | 0.6 |
+| ota_step | 6 | 0.5 |
 | phase_stage | 3 | 0.1 |
 | switch | 3 | under 0.1 |
 
 The OTA offset bench, the drawn integrator's sign-off and the unit tests are counted only in the total. Eight copies of a 44-period whole-filter run side by side took 3 % more CPU time each than one alone here, so fewer jobs than cores would not finish sooner. A whole-filter period costs 2.7 to 3.9 CPU s, against about 2.1 before the wire estimates, the 25 uA burst bias and the tap lifts. On a 44-period run at tt the lift gates alone cost 17 % (128 against 109 CPU s) and the 12 fF phase-line estimates 10 %. The solver options held to the 110-period test against reltol 2e-4 and the shorter records are in the design failures (doc/failures.rst, Solver and sequencer settings that did not hold).
 
-The step response of the burst range at the typical corner, with the prototype's, and the spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/step_response.png and doc/alias_spectrum.png, made by rawtide/plots.py from the tt records of the full-length run and alias benches on the copy of 7e3ce97): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
+The step response of the burst range at the typical corner, with the prototype's, and the spectrum of the 64 fitted output samples of the alias bench at the typical corner (doc/step_response.png and doc/alias_spectrum.png, made by rawtide/plots.py from the tt records of the run and alias benches on a copy of 7e3ce97, whose circuits and records are those of 6a20c3d): the in-band tone at F_s/32 stands in bin 2, and what the tone at F_s(1 + 1/64) leaks onto the output band stands in bin 1.
 
 ![step response](doc/step_response.png)
 
