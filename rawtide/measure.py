@@ -83,8 +83,7 @@ def settling_error(samples, start, final_value, full_scale=FULL_SCALE):
 
 
 def record_after_start(samples, settle, length):
-    """The `length` samples that start `settle` output periods after the first sample present, and the index
-    of the first of them."""
+    """The `length` samples that start `settle` output periods after the first sample present."""
     present = np.nonzero(np.isfinite(samples))[0]
     if len(present) == 0:
         raise ValueError("no output sample was read")
@@ -93,7 +92,7 @@ def record_after_start(samples, settle, length):
     if len(record) < length:
         raise ValueError(f"the record ends {length - len(record)} samples short of the fit")
     print(f"first sample in output period {present[0] + 1}, fit from {first + 1} to {first + length}")
-    return record, first
+    return record
 
 
 def window_mean(samples, first, last):

@@ -53,7 +53,7 @@ def alias_figures(samples, period=prototype.BENCH_PERIOD[0], tone_frequency=TONE
     output_rate = 1 / (prototype.M * period)
     image, product = landing_frequencies(tone_frequency, 1 / period)
     length = window_length(image, output_rate)
-    window, _ = measure.record_after_start(samples, settle, length)
+    window = measure.record_after_start(samples, settle, length)
     print(f"image {image:.1f} Hz, product {product:.1f} Hz")
     (image_out, product_out), residual = fit_tones(window, [image, product], output_rate)
     if residual > max_residual * amplitude:

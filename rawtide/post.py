@@ -57,8 +57,7 @@ def run_figures(folder, fast, vdd):
 
 def alias_record(samples):
     """The samples fitted by the alias measurement, from ALIAS_SETTLING output periods after the reset ends."""
-    record, _ = measure.record_after_start(samples, ALIAS_SETTLING, ALIAS_FIT)
-    return record
+    return measure.record_after_start(samples, ALIAS_SETTLING, ALIAS_FIT)
 
 
 def alias_figures(folder, fast, vdd):
