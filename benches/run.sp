@@ -19,8 +19,9 @@ Decimator enable, step and power
 .param period={fast > 0.5 ? 24.692n : 868.056n}
 .param enable_time={4*period}
 .param step_time={enable_time + 156*period + 0.5*period}
-.param disable_time={enable_time + 279*period}
-.param stop_time={disable_time + 30*period}
+.param arm_time={enable_time + 278*period}
+.param disable_phase=0.17
+.param stop_time={arm_time + 34*period}
 .param common={0.35*vdd}
 .param half_scale=0.15
 
@@ -42,8 +43,22 @@ Ibias bench_supply ibias 10u
 Rbias bench_supply ibias 10meg
 Vfast range_source 0 {fast*vdd}
 Rfast range_source fast 50
-Venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time + 100p} {vdd} {disable_time} {vdd} {disable_time + 100p} 0)
+Venable enable_ramp 0 pwl(0 0 {enable_time} 0 {enable_time + 100p} {vdd})
+Benable enable_source 0 v = v(enable_ramp)*(1 - v(stop_level))
 Renable enable_source en 50
+
+* take en low inside a hold pulse
+* Once armed, the bench drops en disable_phase periods after the next rise of hold, which is where a power-down
+* can cut the held sample short. The bridges and the flop add about 60 ps to the delay.
+Varm arm 0 pwl(0 0 {arm_time} 0 {arm_time + 100p} 1)
+atrigger [arm hold] [arm_d hold_d] trigger_in
+.model trigger_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
+ahold_late hold_d hold_late disable_delay
+.model disable_delay d_buffer(rise_delay={disable_phase*period} fall_delay=10p)
+astop arm_d hold_late NULL NULL stop NULL stop_flop
+.model stop_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+astop_level [stop] [stop_level] stop_out
+.model stop_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 
 * input through the source impedance, +150 mV then -150 mV
 Vinp source_p 0 pwl(0 {common + half_scale/2} {step_time} {common + half_scale/2} {step_time + 100p} {common - half_scale/2})
@@ -97,17 +112,17 @@ Bvcmo_error vcmo_error 0 v = abs(v(xdut.vcmo) - {0.35*vdd})
 * sits at 0 V, which closes every switch at once, and that operating point does not converge at the slow corner.
 .tran {period/20} {stop_time} uic
 * supply current while running, and late in power-down after a running burst
-.meas tran supply_off avg i(Vdd) from={disable_time + 20*period} to={stop_time}
+.meas tran supply_off avg i(Vdd) from={arm_time + 24*period} to={stop_time}
 .meas tran supply_on avg i(Vdd) from={enable_time + 96*period} to={enable_time + 156*period}
 .meas tran pd_current_na param='-supply_off*1e9'
 .meas tran power_uw param='-supply_on*vdd*1e6'
-.meas tran vcmx_worst max v(vcmx_error) from={release_time} to={disable_time}
-.meas tran vcmo_worst max v(vcmo_error) from={release_time} to={disable_time}
+.meas tran vcmx_worst max v(vcmx_error) from={release_time} to={arm_time}
+.meas tran vcmo_worst max v(vcmo_error) from={release_time} to={arm_time}
 .meas tran vcmx_error_mv param='vcmx_worst*1e3'
 .meas tran vcmo_error_mv param='vcmo_worst*1e3'
 .meas tran reference_error_mv param='500*(vcmx_worst + vcmo_worst + abs(vcmx_worst - vcmo_worst))'
-.meas tran vcmx_late max v(vcmx_error) from={late_time} to={disable_time}
-.meas tran vcmo_late max v(vcmo_error) from={late_time} to={disable_time}
+.meas tran vcmx_late max v(vcmx_error) from={late_time} to={arm_time}
+.meas tran vcmo_late max v(vcmo_error) from={late_time} to={arm_time}
 .meas tran reference_error_late_mv param='500*(vcmx_late + vcmo_late + abs(vcmx_late - vcmo_late))'
 
 .control

@@ -71,6 +71,45 @@ def output_samples(columns, period, count, vdd, settle=0.25):
     return samples, read_times
 
 
+def last_hold(columns, period, vdd, settle=0.25, full_scale=FULL_SCALE):
+    """The hold pulse in which en falls: its width and the time from its rise to the fall of en, in master
+    periods, and the next stage's sample at its fall against the sample at the fall before, in percent of
+    full scale. Both samples are read `settle` periods after the fall of hold."""
+    time = columns["time"]
+    enable = crossings(time, columns["en"], vdd / 2, rising=True)
+    if len(enable) != 1:
+        raise ValueError(f"en rises {len(enable)} times in the record")
+    enable_falls = crossings(time, columns["en"], vdd / 2, rising=False)
+    enable_falls = enable_falls[enable_falls > enable[0]]
+    if len(enable_falls) != 1:
+        raise ValueError(f"en falls {len(enable_falls)} times after it rises")
+    disable = enable_falls[0]
+    rises = crossings(time, columns["hold"], vdd / 2, rising=True)
+    falls = crossings(time, columns["hold"], vdd / 2, rising=False)
+    before = rises[rises < disable]
+    if len(before) == 0:
+        raise ValueError("no hold pulse rises before en falls")
+    rise = before[-1]
+    ends = falls[falls > rise]
+    if len(ends) == 0:
+        raise ValueError("the hold pulse in which en falls never ends in the record")
+    fall = ends[0]
+    if disable > fall:
+        raise ValueError(f"en falls {(disable - fall) / period:.2f} periods after the last hold pulse, not inside it")
+    if len(rises[rises > rise]):
+        raise ValueError("hold rises again after en falls")
+    previous = falls[falls < rise]
+    if len(previous) == 0:
+        raise ValueError("no hold pulse ends before the one in which en falls")
+    reads = np.array([previous[-1], fall]) + settle * period
+    if reads[-1] > time[-1]:
+        raise ValueError("the record ends before the last sample can be read")
+    samples = np.interp(reads, time, columns["loadp"] - columns["loadn"])
+    return {"width_periods": (fall - rise) / period, "disable_periods": (disable - rise) / period,
+            "error_pct": 100 * abs(samples[1] - samples[0]) / full_scale,
+            "sample_mv": 1000 * samples[1], "previous_mv": 1000 * samples[0]}
+
+
 def settling_error(samples, start, final_value, full_scale=FULL_SCALE):
     """Largest distance from the final value, from sample `start` (counted from 1) on, in percent of full scale."""
     if len(samples) < start:

@@ -52,7 +52,12 @@ def run_figures(folder, fast, vdd):
     settle = measure.settling_error(samples[:STEP_AFTER_SAMPLE], 32, final)
     gain_db, step_error = measure.step_figures(samples, read_times, step_time, HALF_SCALE, -HALF_SCALE, period,
                                                settled=(before, after), span=(before[0], RUN_SAMPLES))
-    return {"gain_db": gain_db, "step_error_pct": step_error, "settle_error_pct": settle, "final_mv": 1000 * final}
+    last = measure.last_hold(columns, period, vdd)
+    print(f"en falls {last['disable_periods']:.3f} periods after the last hold rises; "
+          f"samples {last['previous_mv']:.2f} mV, then {last['sample_mv']:.2f} mV")
+    return {"gain_db": gain_db, "step_error_pct": step_error, "settle_error_pct": settle, "final_mv": 1000 * final,
+            "last_hold_periods": last["width_periods"], "last_hold_error_pct": last["error_pct"],
+            "disable_phase_periods": last["disable_periods"]}
 
 
 def alias_record(samples):

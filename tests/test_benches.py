@@ -68,11 +68,15 @@ def deck_periods(bench, name):
 
 def test_run_bench_steps_and_stops_where_its_measurement_reads():
     from rawtide import post
-    step, stop = deck_periods("run", "step_time"), deck_periods("run", "disable_time")
-    print(f"run: step {step} periods, en falls {stop} periods after it rises")
+    step, arm = deck_periods("run", "step_time"), deck_periods("run", "arm_time")
+    print(f"run: step {step} periods, armed to drop en {arm} periods after it rises")
     assert step == 3 * post.STEP_AFTER_SAMPLE
-    # last read a quarter period after the fall of hold, 2.2 periods into its output period
-    assert 3 * (post.RUN_SAMPLES - 1) + 2.5 < stop <= 3 * post.RUN_SAMPLES + 3
+    # last read a quarter period after the fall of hold, 2.2 periods into its output period; en then falls
+    # inside the next hold pulse, which starts within three periods of the arming
+    assert 3 * (post.RUN_SAMPLES - 1) + 2.5 < arm <= 3 * post.RUN_SAMPLES + 3
+    text = (ROOT / "benches" / "run.sp").read_text()
+    phase = float(re.search(r"^\.param disable_phase=(\S+)$", text, re.M).group(1))
+    assert 0 < phase < 0.5
 
 
 def test_offset_bench_stops_after_its_last_read():

@@ -162,6 +162,52 @@ def test_output_samples_are_read_after_the_fall_of_hold():
     assert np.all(np.isfinite(read_times[4:49]))
 
 
+def hold_record(width, disable_phase, last_level=-0.150, vdd=1.2, frames=30):
+    """en rises at 5 periods and falls disable_phase periods after the last hold rises, which lasts `width`
+    periods; every earlier pulse lasts one period, and the next stage holds -150 mV except at the last fall."""
+    time = np.arange(0, (frames * 3 + 12) * PERIOD, PERIOD / 50)
+    enable_time = 5 * PERIOD
+    rises = enable_time + (np.arange(3, frames) * 3 + 1) * PERIOD
+    last = rises[-1]
+    hold = np.zeros_like(time)
+    for rise in rises[:-1]:
+        hold[(time > rise) & (time < rise + PERIOD)] = vdd
+    hold[(time > last) & (time < last + width * PERIOD)] = vdd
+    en = np.where((time > enable_time) & (time < last + disable_phase * PERIOD), vdd, 0.0)
+    level = np.where(time > last + width * PERIOD, last_level, -0.150)
+    return {"time": time, "en": en, "hold": hold, "loadp": 0.4 + level / 2, "loadn": 0.4 - level / 2}
+
+
+def test_last_hold_reads_a_cut_pulse_and_its_sample():
+    print("en falls 0.17 periods into the last hold pulse, which ends with it")
+    figures = measure.last_hold(hold_record(0.18, 0.17, last_level=-0.097), PERIOD, 1.2)
+    assert figures["width_periods"] == pytest.approx(0.18, abs=0.02)
+    assert figures["disable_periods"] == pytest.approx(0.17, abs=0.02)
+    assert figures["error_pct"] == pytest.approx(100 * 0.053 / 0.6, abs=0.01)
+
+    # a whole pulse and a settled sample, and the same error of either sign
+    whole = measure.last_hold(hold_record(1.0, 0.17), PERIOD, 1.2)
+    assert whole["width_periods"] == pytest.approx(1.0, abs=0.02) and whole["error_pct"] == pytest.approx(0, abs=1e-9)
+    high = measure.last_hold(hold_record(1.0, 0.5, last_level=-0.144), PERIOD, 1.2)
+    low = measure.last_hold(hold_record(1.0, 0.5, last_level=-0.156), PERIOD, 1.2)
+    assert high["error_pct"] == pytest.approx(1.0, abs=0.01) and low["error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert high["disable_periods"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_last_hold_fails_when_en_falls_outside_a_pulse_or_the_record_is_short():
+    record = hold_record(1.0, 1.6)
+    with pytest.raises(ValueError):
+        measure.last_hold(record, PERIOD, 1.2)
+    record = hold_record(1.0, 0.2)
+    short = {name: values[record["time"] < record["time"][-1] - 8.6 * PERIOD] for name, values in record.items()}
+    with pytest.raises(ValueError):
+        measure.last_hold(short, PERIOD, 1.2)
+    never = hold_record(1.0, 0.2)
+    never["en"] = np.where(never["time"] > 5 * PERIOD, 1.2, 0.0)
+    with pytest.raises(ValueError):
+        measure.last_hold(never, PERIOD, 1.2)
+
+
 # tap charge gain
 def tap_charges(gain, late, capacitance=60e-15, amplitude=0.15, offset=2e-17):
     """Charges of a tap that samples the bench's alias sine late by `late` with the given gain."""
