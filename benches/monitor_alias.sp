@@ -68,18 +68,18 @@ aphases [
 + d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ] [
-+ unused3 unused2 unused1 unused0 p59 p58 p57 p56 p55 p54 p53 p52 p51 p50 p49 p48
++ unused3 unused2 unused1 awake p59 p58 p57 p56 p55 p54 p53 p52 p51 p50 p49 p48
 + p47 p46 p45 p44 p43 p42 p41 p40 p39 p38 p37 p36 p35 p34 p33 p32
 + p31 p30 p29 p28 p27 p26 p25 p24 p23 p22 p21 p20 p19 p18 p17 p16
 + p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 + ] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
-Xdut vdd 0 inp inn outp outn clk ibias fast en hold
+Xdut vdd 0 inp inn outp outn clk ibias fast hold
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31
 + p32 p33 p34 p35 p36 p37 p38 p39 p40 p41 p42 p43 p44 p45 p46 p47
-+ p48 p49 p50 p51 p52 p53 p54 p55 p56 p57 p58 p59 decimator
++ p48 p49 p50 p51 p52 p53 p54 p55 p56 p57 p58 p59 awake decimator
 
 * next stage, sampling on its bottom plates
 Vnext next_common 0 {common}

@@ -1,18 +1,20 @@
 * Decimator top level
 
-.subckt decimator vdd vss inp inn outp outn clk ibias fast en hold
+.subckt decimator vdd vss inp inn outp outn clk ibias fast hold
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
 + p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
 + p20 p21 p22 p23 p24 p25 p26 p27 p28 p29
 + p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + p40 p41 p42 p43 p44 p45 p46 p47 p48 p49
-+ p50 p51 p52 p53 p54 p55 p56 p57 p58 p59
++ p50 p51 p52 p53 p54 p55 p56 p57 p58 p59 awake
 
-* bias and common modes
-Xbias ibias fast en ibias1 ibias2 ibias3 vcmo vcmx vdd vss bias
+* Power the bias and the phase driver's clock from the sequencer's awake line, not from the pin en
+* awake falls with en, except inside a hold pulse, where it waits until half a period after the fall of hold,
+* so that the sample-and-hold keeps its bias until the next stage has taken the sample.
+Xbias ibias fast awake ibias1 ibias2 ibias3 vcmo vcmx vdd vss bias
 
 * phases from the sequencer
-Xdriver vdd vss clk en p0 p1 p2 p3 p4 p5
+Xdriver vdd vss clk awake p0 p1 p2 p3 p4 p5
 + p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + p16 p17 p18 p19 p20 p21 p22 p23 p24 p25
 + p26 p27 p28 p29 p30 p31 p32 p33 p34 p35

@@ -213,8 +213,9 @@ XMP3 clock clock_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 + hold damp damplate clear reset1 reset2 cmfb1 cmfb2
 
 * stop the clock in power-down
-* en is asynchronous to the clock, so the first and last gated pulses can be short. No window is open
-* then, because the sequencer resets as en falls and starts only after its synchroniser when en rises.
+* en here is the sequencer's awake line, which is asynchronous to the clock, so the first and last gated pulses
+* can be short. No window is open then, because the sequencer clears its windows as the pin en falls and starts
+* only after its synchroniser when en rises.
 Xclockgate clk en clock vdd vss clock_gate
 
 * inverted clock for the samples taken at falling edges

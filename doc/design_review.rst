@@ -86,7 +86,7 @@ Second round
    * - 4
      - The power-down current leaves out the sequencer, whose clock keeps running with en low.
      - false pass
-     - The phase driver's clock is gated with en. The co-simulated sequencer still sees the clock, so its current is not in the run bench; its own clock gating and the flow's power report come with the flow.
+     - The phase driver's clock is gated with the sequencer's awake line. The co-simulated sequencer still sees the clock, so its current is not in the run bench; its own clock gating and the flow's power report come with the flow.
      - pending row ``decimator:sequencer_power_down``.
 
 Repairs after the first whole filter
@@ -131,7 +131,7 @@ Figures marked (f195864) are from the sign-off run in a clean clone of commit f1
    * - 6
      - The OTA bias lines floated with en low, and the clock kept running in power-down.
      - power-down current
-     - Bias lines pulled to vdd with en low. The phase driver's clock passes a NAND with en. The run bench lets en fall after the step response and reads the current 20 to 30 periods later.
+     - Bias lines pulled to vdd with en low. The phase driver's clock passes a NAND with the sequencer's awake line, which follows en. The run bench lets en fall after the step response and reads the current from about 21 periods later.
      - run bench (row powerdown_current); ``bias`` bench; pending row ``sequencer_power_down`` for the co-simulated sequencer.
    * - 7
      - Switch classes outside the switch bench; CMFB phases overlap; OTA output stack margin negative.
@@ -201,6 +201,11 @@ Corners, mismatch and the drawn integrator
      - misses dc_gain
      - Substitution runs put it in the coupling branches. Their track switch pushed the floating plates below vcmx, where the plate switches leak at 105 C. Each branch now lifts its plates through a small capacitor once the track switch is off.
      - tap bench (branch_gain) and run bench at the fast corner (row dc_gain).
+   * - 18
+     - en falling 0.17 periods into a hold pulse ended it, and the next stage held a sample 5.4 %FS off (tt, burst, d7db64e).
+     - invalid sample
+     - The pulse runs to its end, and the bias and clock follow the sequencer's awake line.
+     - run bench (last_hold_width, last_hold_sample); tests/test_sequencer.py.
 
 Second review of the filter over corners
 ----------------------------------------

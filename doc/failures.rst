@@ -267,6 +267,13 @@ Planted OTA fault escaping pm_hold
 
 With the wire estimates in the stability bench's hold networks (340 fF on each summing node and 400 fF on each output, where 20 and 50 fF stood before), the planted OTA fault (NMOS cascodes drawn 3 um long) left the hold-phase margin at 62.3 deg at the slow corner, above its 60 deg row, so the patch no longer failed its row (signoff sim of the stability bench on a patched copy of commit 246a8f6). The same slip makes the OTA in OA2's network settle with a time constant of 3.84, 3.84 and 7.03 ns at tt, slow and fast against 3.3 ns, and slew at 31 to 38 V/us (signoff sim of ota_step on the same copy), so the fault now names the row ota_settling.
 
+Hold cut short when en fell
+---------------------------
+
+When en fell inside a hold pulse, hold fell with it, and the next stage took a sample that the sample-and-hold had not settled. The sequencer cleared its launch flops, the hold bit among them, asynchronously as en fell, and en also removed the OTA bias and stopped the phase driver's clock at that moment. In the run bench at tt in the burst range, with en falling 0.173 master periods after a hold pulse rose, the pulse lasted 0.220 periods and the next stage held -115.0 mV where its sample before held -147.3 mV, an error of 5.39 % of full scale (signoff sim of the run bench on commit d7db64e).
+
+The hold bit now has a flop of its own that only a clock edge clears, so a pulse in progress runs to the rising edge that ends it. The sequencer's awake line, high while en is high, while a hold pulse runs and for half a period after it, powers the bias and gates the phase driver's clock in place of en. The same run on the repaired sources reads a pulse of 1.000 periods and -146.96 mV against -147.33 mV (0.06 %FS), and its DC gain, step error and enable settling moved by less than 0.001 dB and 0.001 %FS. The Icarus trace in tests/test_sequencer.py drops en at ten phases of the frame and checks that every pulse in progress lasts one period and that awake outlasts it by half a period.
+
 Open failures
 -------------
 

@@ -4,7 +4,9 @@
 X_TAPS = [(1, 0, 1), (2, 0, 2), (2, 1, 2), (3, 0, 2), (3, 1, 2), (4, 0, 2), (4, 1, 2),
           (5, 0, 3), (5, 1, 3), (5, 2, 3), (6, 0, 3), (6, 1, 3), (6, 2, 3)]
 Y_TAPS = 2
-WIDTH = 60
+PHASES = 60
+AWAKE = PHASES             # bias and phase-driver clock on, active high, above the switch phases
+WIDTH = PHASES + 1
 PORT_WIDTH = 64
 
 
@@ -12,10 +14,10 @@ def from_port(vector):
     """Phase bits, indexed by bit, from the two 32-bit ports printed high word first (most significant bit first)."""
     port = [int(character) for character in reversed(vector)]
     if len(port) != PORT_WIDTH or any(port[WIDTH:]):
-        raise ValueError("the port vector has the wrong width or a bit set above the phases")
+        raise ValueError("the port vector has the wrong width or a bit set above awake")
 
     # switch phases are active low on the port
-    active_low = [0 if bit in (A_MASK, C_MASK, S_MASK, HOLD) else 1 for bit in range(WIDTH)]
+    active_low = [0 if bit in (A_MASK, C_MASK, S_MASK, HOLD, AWAKE) else 1 for bit in range(WIDTH)]
     return [level ^ low for level, low in zip(port[:WIDTH], active_low)]
 
 

@@ -5,7 +5,7 @@ module sequencer
   import sequencer_map::*;
 (
     input  logic [2:0]  pins,            // clk, en, fast
-    output logic [31:0] phase_high,      // phases 59 to 32, four unused bits on top
+    output logic [31:0] phase_high,      // awake and phases 59 to 32, three unused bits on top
     output logic [31:0] phase_low        // phases 31 to 0
 );
   logic clk, en, fast;
@@ -64,13 +64,22 @@ module sequencer
   // launch each bit on its own edge
   localparam logic [WIDTH-1:0] RISING     = rising_mask();
   localparam logic [WIDTH-1:0] ACTIVE_LOW = active_low_mask();
-  logic [WIDTH-1:0] launched_rising, launched_falling;
+  localparam logic [WIDTH-1:0] HOLD_BIT   = WIDTH'(1) << HOLD;
+  logic [WIDTH-1:0] launched_rising, launched_falling, rising_next;
+  assign rising_next = pattern(2 * period_next, elapsed_next);
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) launched_rising <= '0;
     else if (restart) launched_rising <= '0;
-    else launched_rising <= pattern(2 * period_next, elapsed_next) & RISING;
+    else launched_rising <= rising_next & RISING & ~HOLD_BIT;
   end
+
+  // Let a hold pulse run to its end when en falls inside it, since the next stage takes its sample at the
+  // fall of hold. The bias and the phase driver's clock stay on for half a period after that fall.
+  logic hold_launched, hold_tail, awake;
+  always_ff @(posedge clk) hold_launched <= !restart && rising_next[HOLD];
+  always_ff @(negedge clk) hold_tail <= hold_launched;
+  assign awake = en || hold_launched || hold_tail;
 
   always_ff @(negedge clk or negedge en) begin
     if (!en) launched_falling <= '0;
@@ -80,7 +89,7 @@ module sequencer
 
   // Split the phases into two 32-bit ports: ngspice 45's Icarus bridge passes only the low word of a wider port.
   logic [WIDTH-1:0] phases;
-  assign phases     = (launched_rising | launched_falling) ^ ACTIVE_LOW;
+  assign phases     = (launched_rising | launched_falling | (hold_launched ? HOLD_BIT : '0)) ^ ACTIVE_LOW;
   assign phase_low  = phases[31:0];
-  assign phase_high = {{(64 - WIDTH){1'b0}}, phases[WIDTH-1:32]};
+  assign phase_high = {{(63 - WIDTH){1'b0}}, awake, phases[WIDTH-1:32]};
 endmodule

@@ -41,14 +41,14 @@ def running_slots(trace):
             continue
         bits = phase_map.from_port(vector)
         rows.append((time, clock_high, bits, phase_map.closed_switches(bits, clock_high)))
-    first = next(index for index, row in enumerate(rows) if any(row[2]))
+    first = next(index for index, row in enumerate(rows) if any(row[2][:phase_map.PHASES]))
     return rows[first:]
 
 
 def steady_slots(trace):
     """Running slots from the second frame up to the restart that the range change causes."""
     rows = running_slots(trace)
-    end = next((index for index, row in enumerate(rows) if index > 12 and not any(row[2])), len(rows))
+    end = next((index for index, row in enumerate(rows) if index > 12 and not any(row[2][:phase_map.PHASES])), len(rows))
     return rows[12:end]
 
 
@@ -56,6 +56,12 @@ def test_outputs_known_once_enabled(trace):
     enabled = [vector for _, _, enable, vector in trace if enable]
     assert enabled, "en never rose"
     assert all("x" not in vector and "z" not in vector for vector in enabled)
+
+
+def test_awake_is_high_while_en_is_high(trace):
+    enabled = [phase_map.from_port(vector) for _, _, enable, vector in trace if enable]
+    print(f"awake in {len(enabled)} slots with en high")
+    assert all(bits[phase_map.AWAKE] for bits in enabled), "the bias or the driver's clock is off while en is high"
 
 
 def test_conflicting_switches_keep_half_period_apart(trace):
@@ -146,6 +152,73 @@ def test_powers_down_and_restarts_on_range_change(trace):
     quiet = 0
     enabled = [phase_map.from_port(vector) for _, _, enable, vector in trace if enable and "x" not in vector]
     for bits, previous in zip(enabled[1:], enabled):
-        if not any(bits) and any(previous):
+        if not any(bits[:phase_map.PHASES]) and any(previous[:phase_map.PHASES]):
             quiet += 1
     assert quiet == 1, f"expected one restart after the range change, saw {quiet}"
+
+
+@pytest.fixture(scope="module")
+def disable_events(tmp_path_factory):
+    """Edges of hold and awake and the fall of en, from ten power-downs at different phases of the frame."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    image = tmp_path_factory.mktemp("icarus") / "disable.vvp"
+    sources = ["rtl/sequencer_map.sv", "rtl/sequencer.sv", "tests/logic/sequencer_disable.sv"]
+    print("compiling the power-down cases in Icarus")
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], cwd=ROOT, check=True)
+    output = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    cases, events = [], []
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] in ("hold", "awake"):
+            events.append((float(words[2]), words[0], words[1]))
+        elif words and words[0] == "disable":
+            cases.append({"offset": float(words[1]), "time": float(words[2]), "events": []})
+            events = cases[-1]["events"]
+        elif words and words[0] == "quiet":
+            cases[-1]["quiet"] = words[1]
+            events = []
+    if len(cases) != 10 or any("quiet" not in case for case in cases):
+        pytest.fail(f"the power-down trace holds {len(cases)} complete cases of 10")
+    return output, cases
+
+
+def hold_high_at(output, time):
+    """Time of the last rise of hold before `time`, if hold is still high then, else None."""
+    state, rise = "0", None
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] != ["hold"] or float(words[2]) > time:
+            continue
+        state = words[1]
+        rise = float(words[2]) if state == "1" else None
+    return rise
+
+
+def test_hold_pulse_in_progress_finishes_when_en_falls(disable_events):
+    output, cases = disable_events
+    period = 10.0
+    finished = 0
+    for case in cases:
+        rise = hold_high_at(output, case["time"])
+        hold_edges = [(time, level) for time, name, level in case["events"] if name == "hold"]
+        awake_falls = [time for time, name, level in case["events"] if name == "awake" and level == "0"]
+        assert len(awake_falls) == 1, f"awake falls {len(awake_falls)} times after en falls at {case['offset']} periods"
+        if rise is None:
+            print(f"en falls {case['offset']:+.2f} periods from a hold rise, outside the pulse")
+            assert not hold_edges, f"hold moves after en falls outside a pulse ({case['offset']} periods)"
+            assert awake_falls[0] - case["time"] <= period / 2 + 1e-6
+            continue
+        print(f"en falls {case['offset']:+.2f} periods after hold rises, inside the pulse")
+        assert [level for _, level in hold_edges] == ["0"], f"hold after en falls at {case['offset']} periods: {hold_edges}"
+        assert hold_edges[0][0] - rise == pytest.approx(period, abs=1e-3), "the hold pulse is cut short"
+        assert awake_falls[0] - hold_edges[0][0] == pytest.approx(period / 2, abs=1e-3), "awake does not outlast hold by half a period"
+        finished += 1
+    assert finished == 7, f"{finished} of the ten cases fell inside a hold pulse, the trace sets seven"
+
+
+def test_every_phase_and_awake_clear_after_power_down(disable_events):
+    _, cases = disable_events
+    for case in cases:
+        bits = phase_map.from_port(case["quiet"])
+        assert not any(bits), f"bits {[index for index, bit in enumerate(bits) if bit]} set after en fell at {case['offset']} periods"

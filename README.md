@@ -26,8 +26,8 @@ The filter realises the bilinear prototype H(z) = k (1 + z^-1)^2 / (1 - 1.883221
 | clk | input | master clock at MF_s, 50 % duty |
 | ibias | input | 10 uA into the pin |
 | fast | input | 1 selects the burst range |
-| en | input | 1 runs, 0 powers down |
-| hold | output | high for one master period while outp and outn hold a sample; sample at its falling edge. hold stays low through synchronisation and the reset of six output periods after en rises. |
+| en | input | 1 runs, 0 powers down. The filter powers down as en falls, or half a master period after the fall of hold when en falls inside a hold pulse, so clk must run for 1.5 master periods after en falls. |
+| hold | output | high for one master period while outp and outn hold a sample; sample at its falling edge. hold stays low through synchronisation and the reset of six output periods after en rises. A hold pulse inside which en falls still lasts its whole period and ends on a valid sample. |
 
 ## Results
 
@@ -69,6 +69,7 @@ The project's own rows:
 | OTA settling time constant in OA2's network (3.3 ns or less) | 2.49 ns | 2.62 ns | 2.38 ns | met |
 | OTA slew rate in OA2's network (60 V/us or more) | 64.9 V/us | 64.4 V/us | 63.4 V/us | met |
 | Retiming gate delay against its enable's arrival (5 ps or less) | 0 ps | 0 ps | 0 ps | met |
+| Hold pulse inside which en falls 0.17 periods after its rise, width (0.99 to 1.01 periods) and its sample against the one before (1 %FS or less), burst range | 1.000 periods, 0.06 %FS | | | met at tt, signoff sim of run on the repaired sequencer; other corners and the monitoring range in CI |
 | Planted faults: OTA's NMOS cascodes drawn 3 um long instead of 0.3 um; D dummies without their plate ties | caught by ota_settling; caught by LVS | | | met |
 
 The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS in the same run. Its phase margin is judged on the same merged netlist as the whole filter, and the bench adds only the network capacitors of the integrating phase. On Magic's netlist with a device a finger the same bench reads 2.0 to 2.2 deg more in the burst range and stays within 0.6 deg in the monitoring range (commit 508adf9). Its layout is 372.0 x 97.5 um (36274 um2).
@@ -156,5 +157,5 @@ Three longer runs are make targets outside CI:
 | benches | plain ngspice decks, one for each group of rows; tap_circuit.spice is the tap bench's circuit, and monitor_alias.toml the configuration of the run that CI leaves out |
 | rawtide | the solver, the measurements of the transient benches, the tap deck writer for command benches, the plots and the bench-time report |
 | signoff | the configurations that CI runs, the locked limits and the list of open items |
-| tests | pytest, the sequencer trace and the planted faults |
+| tests | pytest, the sequencer's Icarus traces (phase rules, and en falling at ten phases of the frame) and the planted faults |
 | doc | the design review, the design failures and the plots |
