@@ -49,7 +49,7 @@ Renable enable_source en 50
 
 * take en low inside a hold pulse
 * Once armed, the bench drops en disable_phase periods after the next rise of hold, which is where a power-down
-* can cut the held sample short. The bridges and the flop add about 60 ps to the delay.
+* can cut the held sample short. The bridges and the flop add about 80 ps to the delay.
 Varm arm 0 pwl(0 0 {arm_time} 0 {arm_time + 100p} 1)
 atrigger [arm hold] [arm_d hold_d] trigger_in
 .model trigger_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
