@@ -69,7 +69,7 @@ The project's own rows:
 | OTA settling time constant in OA2's network (3.3 ns or less) | 2.49 ns | 2.62 ns | 2.38 ns | met |
 | OTA slew rate in OA2's network (60 V/us or more) | 64.9 V/us | 64.4 V/us | 63.4 V/us | met |
 | Retiming gate delay against its enable's arrival (5 ps or less) | 0 ps | 0 ps | 0 ps | met |
-| Hold pulse inside which en falls 0.17 periods after its rise, width (0.99 to 1.01 periods) and its sample against the one before (1 %FS or less), burst range | 1.000 periods, 0.06 %FS | | | met at tt, signoff sim of run on the repaired sequencer; other corners and the monitoring range in CI |
+| Hold pulse inside which en falls 0.17 periods after its rise, width (0.99 to 1.01 periods) and its sample against the one before (1 %FS or less), worst range | 1.000 periods, 0.07 %FS | 1.000 periods, 0.06 %FS | 1.000 periods, 0.05 %FS | met (.ci/run on a clean clone of 9590c6a) |
 | Planted faults: OTA's NMOS cascodes drawn 3 um long instead of 0.3 um; D dummies without their plate ties | caught by ota_settling; caught by LVS | | | met |
 
 The drawn integrator passes the kit's DRC and LVS (60 devices and 12 ports), and `signoff run signoff/integrator_d.toml` ends SIGNOFF PASS in the same run. Its phase margin is judged on the same merged netlist as the whole filter, and the bench adds only the network capacitors of the integrating phase. On Magic's netlist with a device a finger the same bench reads 2.0 to 2.2 deg more in the burst range and stays within 0.6 deg in the monitoring range (commit 508adf9). Its layout is 372.0 x 97.5 um (36274 um2).
