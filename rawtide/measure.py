@@ -47,18 +47,24 @@ def crossings(time, signal, level, rising):
     return time[found] + fraction * (time[found + 1] - time[found])
 
 
-def output_samples(columns, period, count, vdd, settle=0.25):
-    """Sample n (1..count) is the next stage's differential voltage a quarter period after the fall of hold
-    in the n-th output period after en rises; NaN where no hold falls in that period."""
+def enable_rise(columns, vdd):
+    """Time at which en rises; a record in which it rises other than once fails."""
     enable = crossings(columns["time"], columns["en"], vdd / 2, rising=True)
     if len(enable) != 1:
         raise ValueError(f"en rises {len(enable)} times in the record")
+    return enable[0]
+
+
+def output_samples(columns, period, count, vdd, settle=0.25):
+    """Sample n (1..count) is the next stage's differential voltage a quarter period after the fall of hold
+    in the n-th output period after en rises; NaN where no hold falls in that period."""
+    enable = enable_rise(columns, vdd)
     falls = crossings(columns["time"], columns["hold"], vdd / 2, rising=False)
     frame = 3 * period
     samples = np.full(count, np.nan)
     read_times = np.full(count, np.nan)
     for index in range(count):
-        start = enable[0] + index * frame
+        start = enable + index * frame
         inside = falls[(falls >= start) & (falls < start + frame)]
         if len(inside) > 1:
             raise ValueError(f"hold falls {len(inside)} times in output period {index + 1}")
@@ -76,11 +82,8 @@ def last_hold(columns, period, vdd, settle=0.25, full_scale=FULL_SCALE):
     periods, and the next stage's sample at its fall against the sample at the fall before, in percent of
     full scale. Both samples are read `settle` periods after the fall of hold."""
     time = columns["time"]
-    enable = crossings(time, columns["en"], vdd / 2, rising=True)
-    if len(enable) != 1:
-        raise ValueError(f"en rises {len(enable)} times in the record")
     enable_falls = crossings(time, columns["en"], vdd / 2, rising=False)
-    enable_falls = enable_falls[enable_falls > enable[0]]
+    enable_falls = enable_falls[enable_falls > enable_rise(columns, vdd)]
     if len(enable_falls) != 1:
         raise ValueError(f"en falls {len(enable_falls)} times after it rises")
     disable = enable_falls[0]

@@ -45,7 +45,7 @@ def run_figures(folder, fast, vdd):
     period = prototype.BENCH_PERIOD[fast]
     samples, read_times, columns = read_record(folder / "run.txt", fast, RUN_SAMPLES, vdd)
     print(f"read {np.count_nonzero(np.isfinite(samples))} of {RUN_SAMPLES} output samples")
-    enable = measure.crossings(columns["time"], columns["en"], vdd / 2, rising=True)[0]
+    enable = measure.enable_rise(columns, vdd)
     step_time = enable + (3 * STEP_AFTER_SAMPLE + 0.5) * period
     before, after = (STEP_AFTER_SAMPLE - 7, STEP_AFTER_SAMPLE), (RUN_SAMPLES - 15, RUN_SAMPLES)
     final = measure.window_mean(samples, *before)

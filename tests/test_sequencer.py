@@ -9,17 +9,22 @@ import pytest
 from rawtide import phase_map
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/sequencer_map.sv", "rtl/sequencer.sv", "tests/logic/sequencer_trace.sv"]
+SOURCES = ["rtl/sequencer_map.sv", "rtl/sequencer.sv"]
+
+
+def run_testbench(tmp_path_factory, name):
+    """Printed output of tests/logic/NAME.sv around the sequencer, compiled and run in Icarus."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    image = tmp_path_factory.mktemp("icarus") / f"{name}.vvp"
+    print(f"compiling {name} in Icarus")
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *SOURCES, f"tests/logic/{name}.sv"], cwd=ROOT, check=True)
+    return subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, check=True, capture_output=True, text=True).stdout
 
 
 @pytest.fixture(scope="module")
 def trace(tmp_path_factory):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
-    image = tmp_path_factory.mktemp("icarus") / "trace.vvp"
-    print("compiling the sequencer trace in Icarus")
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *SOURCES], cwd=ROOT, check=True)
-    output = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    output = run_testbench(tmp_path_factory, "sequencer_trace")
     slots = []
     for line in output.splitlines():
         words = line.split()
@@ -159,48 +164,32 @@ def test_powers_down_and_restarts_on_range_change(trace):
 
 @pytest.fixture(scope="module")
 def disable_events(tmp_path_factory):
-    """Edges of hold and awake and the fall of en, from ten power-downs at different phases of the frame."""
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
-    image = tmp_path_factory.mktemp("icarus") / "disable.vvp"
-    sources = ["rtl/sequencer_map.sv", "rtl/sequencer.sv", "tests/logic/sequencer_disable.sv"]
-    print("compiling the power-down cases in Icarus")
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], cwd=ROOT, check=True)
-    output = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    cases, events = [], []
+    """Each of ten power-downs at different phases of the frame: the edges of hold and awake after en falls,
+    and the rise of the hold pulse that is high as en falls (None where hold is low then)."""
+    output = run_testbench(tmp_path_factory, "sequencer_disable")
+    cases, events, hold_rise = [], [], None
     for line in output.splitlines():
         words = line.split()
         if words and words[0] in ("hold", "awake"):
             events.append((float(words[2]), words[0], words[1]))
+            if words[0] == "hold":
+                hold_rise = float(words[2]) if words[1] == "1" else None
         elif words and words[0] == "disable":
-            cases.append({"offset": float(words[1]), "time": float(words[2]), "events": []})
+            cases.append({"offset": float(words[1]), "time": float(words[2]), "hold_rise": hold_rise, "events": []})
             events = cases[-1]["events"]
         elif words and words[0] == "quiet":
             cases[-1]["quiet"] = words[1]
             events = []
     if len(cases) != 10 or any("quiet" not in case for case in cases):
         pytest.fail(f"the power-down trace holds {len(cases)} complete cases of 10")
-    return output, cases
-
-
-def hold_high_at(output, time):
-    """Time of the last rise of hold before `time`, if hold is still high then, else None."""
-    state, rise = "0", None
-    for line in output.splitlines():
-        words = line.split()
-        if words[:1] != ["hold"] or float(words[2]) > time:
-            continue
-        state = words[1]
-        rise = float(words[2]) if state == "1" else None
-    return rise
+    return cases
 
 
 def test_hold_pulse_in_progress_finishes_when_en_falls(disable_events):
-    output, cases = disable_events
     period = 10.0
     finished = 0
-    for case in cases:
-        rise = hold_high_at(output, case["time"])
+    for case in disable_events:
+        rise = case["hold_rise"]
         hold_edges = [(time, level) for time, name, level in case["events"] if name == "hold"]
         awake_falls = [time for time, name, level in case["events"] if name == "awake" and level == "0"]
         assert len(awake_falls) == 1, f"awake falls {len(awake_falls)} times after en falls at {case['offset']} periods"
@@ -218,7 +207,6 @@ def test_hold_pulse_in_progress_finishes_when_en_falls(disable_events):
 
 
 def test_every_phase_and_awake_clear_after_power_down(disable_events):
-    _, cases = disable_events
-    for case in cases:
+    for case in disable_events:
         bits = phase_map.from_port(case["quiet"])
         assert not any(bits), f"bits {[index for index, bit in enumerate(bits) if bit]} set after en fell at {case['offset']} periods"
