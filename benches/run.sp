@@ -111,7 +111,7 @@ Bvcmo_error vcmo_error 0 v = abs(v(xdut.vcmo) - {0.35*vdd})
 * Start from zero without an operating point: before the sequencer's first event every phase line
 * sits at 0 V, which closes every switch at once, and that operating point does not converge at the slow corner.
 .tran {period/20} {stop_time} uic
-* supply current while running, and late in power-down after a running burst
+* supply current while running, and late in power-down after the run, in either range
 .meas tran supply_off avg i(Vdd) from={arm_time + 24*period} to={stop_time}
 .meas tran supply_on avg i(Vdd) from={enable_time + 96*period} to={enable_time + 156*period}
 .meas tran pd_current_na param='-supply_off*1e9'

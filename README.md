@@ -47,7 +47,7 @@ The figures below come from .ci/run on a clean clone of commit 6a20c3d, whose `s
 | Output offset, mean -/+ 3 sigma of 20 mismatch samples, burst, monitoring (within 20 mV) | -15.0 to +14.3 mV, -10.0 to +9.9 mV | | | met, read up to 12 % high (offset_settling) |
 | Supply power, burst range (2600 uW or less) | 1632 uW | | | met |
 | Supply power, monitoring range (100 uW or less) | 46.8 uW | | | met |
-| Power-down current after a running burst, monitoring range, stretch (200 nA or less) | 160 nA | | | met, without the bias pin (powerdown_bias_pin) |
+| Power-down current with en low after a monitoring-range run, stretch (200 nA or less) | 160 nA | | | met after a monitoring-range run, without the bias pin (powerdown_bias_pin); not met after a burst-range run (powerdown_after_burst) |
 | OA1's phase margin in the drawn integrator (60 deg or more), `signoff run signoff/integrator_d.toml` | 80.7, 74.7 deg | 79.7, 74.0 deg | 81.6, 75.9 deg | met |
 
 The project's own rows:
